@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+Each finding below names the case that fails, how bad it is, what we changed, and the run or test
+that now covers it. R1 to R13 come from the first review, R14 from a second reading of the plan.
+"Macro bench" is ``bench/macro.sp`` under ``signoff run``, which prints the named figures at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - A pfet_01v8 mirror needs 1.1 to 1.3 V of VSG, so at 1.62 V and -20 C the diode node falls below
+       the pair's common source. The pair acts as a switch and the tail drops out.
+     - serious
+     - Mirror in pfet_01v8_lvt (10/0.5). The mirror term is budgeted as dVT3 gm3/gm1.
+     - Macro bench figures ``vds_m1_mv``, ``vds_m2_mv``, ``vds_cascode_mv`` and ``vds_source_mv``
+       (least VDS in the sense window) at every corner, and the offset row.
+   * - R2
+     - With RBL held 144 mV above VREF while the tail turns on, the pair rests fully steered and
+       the mirror recovers too slowly, so a stored 0 is latched as 1 at ss.
+     - serious
+     - An equalising switch (EQ) shorts the pair's outputs from TAIL until 0.5 ns before LAT.
+     - Macro bench figure ``pair_diff_mv`` (output difference at LAT, signed so that positive is
+       the right decision), and the offset bench, which finds the trip point with a ramped RBL and
+       the read's EQ and LAT timing.
+   * - R3
+     - The latch's share of the offset was computed with the static gain. At LAT the pair is still
+       integrating (gain of 3 to 8), and logic-size latch inputs add about 13 mV.
+     - serious
+     - Latch inputs of 2 um by 1 um, counted in the pair's output capacitance.
+     - Offset bench figure ``latch_offset_mv``, printed beside the total.
+   * - R4
+     - If one signal both enables the write drivers and raises WWL, the bitlines return high before
+       WWL falls and the written row sees the 6T read-disturb state.
+     - serious
+     - A separate write-driver enable WDE that rises before WWL and falls after it.
+     - Macro bench: every written word is read back, and ``wde_after_wwl_ns`` (WDE fall minus WWL
+       fall, least of all writes) must stay positive at every corner.
+   * - R5
+     - The power and standby benches would start with unwritten cells, which can rest at their trip
+       point and draw microamps each.
+     - serious
+     - Both benches write the checkerboard to every word before the measured window.
+     - ``bench/power.sp`` and ``bench/leakage.sp``.
+   * - R6
+     - A circuit fault aimed at a macro row would rerun the 71-cycle macro bench at five corners.
+     - serious (partly upheld)
+     - Circuit faults are to aim at the offset and model rows. Decks save only the nodes they
+       measure and use KLU.
+     - The CI log prints the time of ``make test``. The planted faults are not built yet and stand
+       in ``signoff/pending``.
+   * - R7
+     - The kit's skewed sections are named the other way round from the usual reading.
+     - minor
+     - Corners are named by their shifts. sf at -20 C bounds the mirror headroom and fs at 85 C
+       the write.
+     - The locked corner list.
+   * - R8
+     - A transparent output latch clocked by LAT would close on the edge that resets the sense latch.
+     - minor
+     - A set-reset latch (``hinread_qlatch``) driven by the sense latch's two outputs.
+     - Macro bench reads.
+   * - R9
+     - 16 pairs draw charge from VREF when they turn on. Too little decoupling lets VREF dip, too
+       much breaks 1 us settling at code 7.
+     - minor
+     - About 5 pF on VREF, the dip charged to the stored-0 side.
+     - Macro bench figures ``margin_mv`` (both data states) and ``vref_error_mv`` (VREF against
+       the ideal tap at LAT), and the settle bench.
+   * - R10
+     - The sense margin budget used the 40 mV step of 1.8 V. At 1.62 V a step is 36 mV.
+     - minor
+     - Budget at 1.62 V.
+     - Macro bench ``margin_mv`` at ss, sf and fs.
+   * - R11
+     - Settling after a REF change or SLEEP exit was never simulated.
+     - minor
+     - The settle bench steps REF 3 to 0 to 7 and drops SLEEP, and reads after a 1 us wait.
+     - ``bench/settle.sp`` (make settle). It has no row and runs outside CI.
+   * - R12
+     - The sequencer's result pins could not show a gap, and REF was left at 7.
+     - minor
+     - The plan now has a gap flag and restores REF to 3.
+     - Not built yet. The sequencer stands in ``signoff/pending``.
+   * - R13
+     - window_match at tt passes unless the model errs by about 40 % of the RBL swing.
+     - minor
+     - The row stays. The window bench is to print RBL - VREF at LAT for every code.
+     - Not built yet. The window bench stands in ``signoff/pending``.
+   * - R14
+     - VDD falls from 1.98 to 1.80 V 5 ns before CLK. The precharged RBL follows at once, but VREF
+       sits behind 5 pF and at least 14.6 kohm (73 ns), so a stored 1 reads as 0.
+     - serious
+     - See the supply-step section of the README.
+     - ``bench/bounce.sp``, with 180 mV steps 5 ns before CLK and inside the sense window.

@@ -1,0 +1,228 @@
+Sizing of the sense path, ladder and bias
+=========================================
+
+Sense amplifier
+---------------
+
+Each column senses its read bitline (INP) against VREF (INN) with an NMOS pair (M1, M2) loaded by a
+pfet_01v8_lvt current mirror (M3 diode-connected on the M1 side, M4 on the output side). A cascoded
+tail sinks 40 uA while TAIL is high. It is switched at the cascode gate, which a transmission gate
+connects to VBC and a pull-down holds at VSS, so the pair sees only two tail devices in series. An
+equalising switch shorts the two pair outputs while EQ is high. When LAT rises a StrongARM latch,
+whose input devices are driven by the two pair outputs, resolves, and two inverters give OUTP and
+OUTN, both low at reset.
+
+.. list-table:: Device sizes (um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Reason
+   * - M1, M2
+     - nfet_01v8
+     - 10 / 0.5
+     - threshold mismatch, measured offset sigma
+   * - M3, M4
+     - pfet_01v8_lvt
+     - 10 / 0.5
+     - headroom at 1.62 V, settling of the mirror node
+   * - balance load on the output node
+     - pfet_01v8_lvt
+     - 10 / 0.5
+     - equal capacitance on both pair outputs
+   * - tail source
+     - nfet_01v8
+     - 8 / 1
+     - 8 times the bias diode, Vdsat about 0.16 V
+   * - tail cascode
+     - nfet_01v8
+     - 8 / 0.15
+     - small gate charge drawn from VBC
+   * - latch inputs
+     - nfet_01v8
+     - 2 / 1
+     - latch mismatch
+   * - latch cross-coupled pair
+     - nfet_01v8, pfet_01v8
+     - 1 / 0.3
+     - latch mismatch against speed
+
+Mirror size and settling
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While TAIL is low the pair outputs float up to VDD, so at every read the mirror node must slew
+down by about half a volt with the tail current alone. A first cut with 20 um2 mirror devices
+(W 40 um, L 0.5 um) was still 40 mV from its final level when LAT rose, 2.1 ns after TAIL, and
+the mirror's own time constant was near 1 ns. We therefore keep the mirror at 5 um2 a device and
+take the lost mismatch back in the pair. Note that the threshold of pfet_01v8_lvt rises steeply with
+length in this PDK (0.65 V at 1 um against 0.48 V at 0.5 um for 20 uA at 1.62 V, typical), so a
+longer mirror device costs headroom as well as speed.
+
+Latch kickback
+~~~~~~~~~~~~~~
+
+When LAT rises, the latch input devices couple the same charge into both pair outputs. The diode
+node carries both mirror gates and the output node almost nothing, so the output node drops several
+times further, which moved the trip point by about +90 mV in the first cut. A dummy lvt device with
+the mirror's gate area is placed on the output node so that the kickback is common mode. It halves
+the pair's integrating gain before LAT, which was measured at about 3.2 with the dummy in place.
+
+Offset budget
+~~~~~~~~~~~~~
+
+The budget follows the specification's formula with the measured operating point at tt
+(ID 20.5 uA a side, gm1 351 uA/V, gm3 188 uA/V) and the threshold coefficients of the PDK's
+mismatch tables at the nearest measured size (4.15 mV um for nfet_01v8 at 5 um by 0.5 um,
+10.1 mV um for pfet_01v8_lvt). The geometry terms are set to zero because those tables give only
+the threshold. The latch figure is the sigma of the latch trip point at its own inputs from the
+offset testbench (8.2 mV), divided by the measured gain of 3.19. The terms were printed by
+tools/offset_budget.py from these figures:
+
+.. list-table:: Offset terms at tt
+   :header-rows: 1
+
+   * - Term
+     - sigma (mV)
+   * - pair threshold
+     - 2.62
+   * - mirror current, dVT3 gm3/gm1
+     - 3.43
+   * - latch, referred to the input
+     - 2.57
+   * - total
+     - 5.02
+
+The offset testbench gives 5.17 mV sigma over 16 mismatch samples at tt, against the
+specification's limit of 6 mV. The stretch row of 4 mV is not met. The mean trip point is 22 mV
+below VREF, because the ramped bitline has fallen further by the time the pair's output has caught
+up. This shift favours a stored 1 and costs a stored 0 the same amount of margin.
+
+Headroom
+~~~~~~~~
+
+The least VDS minus Vdsat during the 0.5 ns between EQ falling and LAT rising, with the bitline
+ramped from VDD to 80 mV either side of VREF, is shown below (mV). The side of the pair that loses
+the signal goes into triode at code 0, which keeps the decision right.
+
+.. list-table:: Saturation margin at 1.62 V and -20 C
+   :header-rows: 1
+
+   * - Corner, code, RBL - VREF at LAT
+     - M1
+     - M2
+     - tail source
+     - tail cascode
+   * - sf, 0, +80 mV
+     - -70
+     - 150
+     - 141
+     - 436
+   * - sf, 0, -80 mV
+     - 93
+     - -92
+     - 134
+     - 363
+   * - sf, 7, +80 mV
+     - 82
+     - 448
+     - 127
+     - 264
+   * - sf, 7, -80 mV
+     - 198
+     - 383
+     - 123
+     - 196
+   * - ss, 0, +80 mV
+     - -17
+     - 207
+     - 118
+     - 409
+   * - ss, 0, -80 mV
+     - 186
+     - -68
+     - 112
+     - 337
+   * - ss, 7, +80 mV
+     - 164
+     - 472
+     - 106
+     - 222
+   * - ss, 7, -80 mV
+     - 305
+     - 383
+     - 103
+     - 153
+
+These runs used the PDK's corner sections with their nominal resistors.
+
+Bias
+----
+
+Each bias line is a res_high_po resistor of 0.35 um by 230 um from VDD, through a PMOS switch that
+opens in SLEEP, into a diode-connected NMOS. VBN comes from a 1 um by 1 um diode, one eighth of a
+tail source, and VBC from a 0.5 um by 6 um diode, whose larger VGS leaves the tail source about
+0.25 V of VDS. Both lines are pulled to VSS in SLEEP and decoupled by nfet_01v8 capacitors, 1 pF on
+VBN and 3 pF on VBC. VBC carries the larger capacitor because every read charges 16 cascode gates
+from it. There is no start-up circuit because nothing is self-biased.
+
+.. list-table:: Tail current of one column, operating point, pair balanced 0.1 V below VDD
+   :header-rows: 1
+
+   * - Corner
+     - Tail (uA)
+     - Bias supply current (uA)
+   * - tt, 1.80 V, 25 C
+     - 41.0
+     - 7.2
+   * - ss, 1.62 V, -20 C
+     - 38.9
+     - 6.0
+   * - ff, 1.98 V, 85 C
+     - 41.1
+     - 8.2
+   * - sf, 1.62 V, -20 C
+     - 34.3
+     -
+   * - fs, 1.62 V, 85 C
+     - 33.1
+     -
+
+These were run with the PDK's nominal resistors. Under the sign-off corners the resistors move with
+ss and ff, and the tail current moves with them.
+
+Ladder
+------
+
+The ladder is 45 res_high_po units of 0.69 um by 7.4 um (4.0 kohm) from VDD to an NMOS enable of
+4 um by 0.15 um, which a local inverter turns off in SLEEP. A static 3:8 decoder of NAND3 gates
+drives PMOS switches of 1 um by 0.15 um, so code k puts tap k+1 on VREF. Ten nfet_01v8 capacitors
+of 10 um by 6 um, about 5 pF, decouple VREF to VSS.
+
+.. list-table:: Ladder at tt, operating point
+   :header-rows: 1
+
+   * - Code
+     - VREF (V)
+     - Error against VDD - (k+1) VDD/45 (mV)
+   * - 0
+     - 1.7600
+     - 0.04
+   * - 3
+     - 1.6402
+     - 0.17
+   * - 7
+     - 1.4803
+     - 0.34
+
+The error grows by about 0.04 mV a code at tt and stays under 0.4 mV at ss and ff. The ladder draws
+10.0 uA at tt. In a transient at tt with 50 fF of wire on VREF, VREF was within 0.04 mV of its
+target 1 us after a step from code 3 to code 0, within 0.67 mV 1 us after a step from code 0 to
+code 7, and within 0.68 mV 1 us after SLEEP fell at code 7.
+
+What was not run
+----------------
+
+The ladder settling and the headroom table were run at the corners named above only. The offset
+testbench was run at tt only, with 16 samples. The VREF dip from 16 pairs turning on together, the
+VBC dip from 16 cascode gates, and the latch resolution at ff were not simulated here.

@@ -1,0 +1,125 @@
+* Input registers and self-timed read and write sequencer
+.subckt hinread_control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
++ D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
++ PRE_B TAIL EQ LAT RDP WRP WDE VDD VSS
+
+* clock buffer
+xclock_in CLK CLOCK_B VDD VSS hinread_predrv
+xclock_out CLOCK_B CLOCK VDD VSS hinread_drv
+
+* address and data registers
+xa0_reg A0 CLOCK AR0 VDD VSS hinread_dff
+xa1_reg A1 CLOCK AR1 VDD VSS hinread_dff
+xa2_reg A2 CLOCK AR2 VDD VSS hinread_dff
+xa3_reg A3 CLOCK AR3 VDD VSS hinread_dff
+xd0_reg D0 CLOCK DR0 VDD VSS hinread_dff
+xd1_reg D1 CLOCK DR1 VDD VSS hinread_dff
+xd2_reg D2 CLOCK DR2 VDD VSS hinread_dff
+xd3_reg D3 CLOCK DR3 VDD VSS hinread_dff
+xd4_reg D4 CLOCK DR4 VDD VSS hinread_dff
+xd5_reg D5 CLOCK DR5 VDD VSS hinread_dff
+xd6_reg D6 CLOCK DR6 VDD VSS hinread_dff
+xd7_reg D7 CLOCK DR7 VDD VSS hinread_dff
+xd8_reg D8 CLOCK DR8 VDD VSS hinread_dff
+xd9_reg D9 CLOCK DR9 VDD VSS hinread_dff
+xd10_reg D10 CLOCK DR10 VDD VSS hinread_dff
+xd11_reg D11 CLOCK DR11 VDD VSS hinread_dff
+xd12_reg D12 CLOCK DR12 VDD VSS hinread_dff
+xd13_reg D13 CLOCK DR13 VDD VSS hinread_dff
+xd14_reg D14 CLOCK DR14 VDD VSS hinread_dff
+xd15_reg D15 CLOCK DR15 VDD VSS hinread_dff
+
+* EN and WE are decoded before they are registered, so each access starts from a flop of its
+* own that was low in every other cycle. The read and write outputs then cannot glitch when
+* WE changes from one cycle to the next.
+xen_inv EN EN_B VDD VSS hinread_inv
+xwe_inv WE WE_B VDD VSS hinread_inv
+xread_req EN_B WE READ_D VDD VSS hinread_nor2
+xwrite_req EN_B WE_B WRITE_D VDD VSS hinread_nor2
+
+* The two access flops are the one-shot. The end of the delay line resets them, and the reset
+* holds until the falling edge has run down the line again (about 10 ns after CLK at tt).
+* A clock edge inside that window is lost, which sets the shortest cycle.
+xread_reg READ_D CLOCK RESET READ VDD VSS hinread_dffr
+xwrite_reg WRITE_D CLOCK RESET WRITE VDD VSS hinread_dffr
+
+* start of the delay line, seven inverters put PRE_B about 0.4 ns after TAIL at tt
+xgo_or READ WRITE GO_B VDD VSS hinread_nor2
+xgo1 GO_B GO1 VDD VSS hinread_inv
+xgo2 GO1 GO2 VDD VSS hinread_inv
+xgo3 GO2 GO3 VDD VSS hinread_inv
+xgo4 GO3 GO4 VDD VSS hinread_inv
+xgo5 GO4 GO5 VDD VSS hinread_inv
+xgo6 GO5 GO6 VDD VSS hinread_inv
+xgo7 GO6 TAP0 VDD VSS hinread_inv
+
+* delay line, about 0.37 ns a stage at tt
+xline1 TAP0 TAP1 VDD VSS hinread_delay
+xline2 TAP1 TAP2 VDD VSS hinread_delay
+xline3 TAP2 TAP3 VDD VSS hinread_delay
+xline4 TAP3 TAP4 VDD VSS hinread_delay
+xline5 TAP4 TAP5 VDD VSS hinread_delay
+xline6 TAP5 TAP6 VDD VSS hinread_delay
+xline7 TAP6 TAP7 VDD VSS hinread_delay
+xline8 TAP7 TAP8 VDD VSS hinread_delay
+xline9 TAP8 TAP9 VDD VSS hinread_delay
+xline10 TAP9 TAP10 VDD VSS hinread_delay
+xline11 TAP10 TAP11 VDD VSS hinread_delay
+xline12 TAP11 TAP12 VDD VSS hinread_delay
+
+* end of line resets the one-shot
+xreset1 TAP12 TAP12_B VDD VSS hinread_inv
+xreset2 TAP12_B RESET VDD VSS hinread_inv
+
+* inverted taps for the trailing edges
+xtap5_inv TAP5 TAP5_B VDD VSS hinread_inv
+xtap7_inv TAP7 TAP7_B VDD VSS hinread_inv
+xtap8_inv TAP8 TAP8_B VDD VSS hinread_inv
+xtap9_inv TAP9 TAP9_B VDD VSS hinread_inv
+xtap10_inv TAP10 TAP10_B VDD VSS hinread_inv
+xtap11_inv TAP11 TAP11_B VDD VSS hinread_inv
+
+* Each output is one window of the line, from the rise of its first tap to the rise of its
+* second. Move an edge by moving its tap. TAIL and WDE start from the access flop itself.
+
+* TAIL, flop to tap 8
+xtail_gate READ TAP8_B TAIL_N VDD VSS hinread_nand2
+xtail_inv TAIL_N TAIL_1 VDD VSS hinread_inv
+xtail_pre TAIL_1 TAIL_2 VDD VSS hinread_predrv
+xtail_drv TAIL_2 TAIL VDD VSS hinread_drv
+
+* PRE_B, taps 0 to 9
+xpre_gate READ TAP0 TAP9_B PRE_N VDD VSS hinread_nand3
+xpre_inv PRE_N PRE_1 VDD VSS hinread_inv
+xpre_pre PRE_1 PRE_2 VDD VSS hinread_predrv
+xpre_drv PRE_2 PRE_B VDD VSS hinread_drv
+
+* RDP, taps 0 to 7
+xrdp_gate READ TAP0 TAP7_B RDP_N VDD VSS hinread_nand3
+xrdp_inv RDP_N RDP_1 VDD VSS hinread_inv
+xrdp_pre RDP_1 RDP_2 VDD VSS hinread_predrv
+xrdp_drv RDP_2 RDP VDD VSS hinread_drv
+
+* EQ low, taps 4 to 10
+xeq_gate READ TAP4 TAP10_B EQ_N VDD VSS hinread_nand3
+xeq_pre EQ_N EQ_1 VDD VSS hinread_predrv
+xeq_drv EQ_1 EQ VDD VSS hinread_drv
+
+* LAT, taps 5 to 11, placed at ff for 1.2 ns after RWL
+xlat_gate READ TAP5 TAP11_B LAT_N VDD VSS hinread_nand3
+xlat_inv LAT_N LAT_1 VDD VSS hinread_inv
+xlat_pre LAT_1 LAT_2 VDD VSS hinread_predrv
+xlat_drv LAT_2 LAT VDD VSS hinread_drv
+
+* WDE, flop to tap 7
+xwde_gate WRITE TAP7_B WDE_N VDD VSS hinread_nand2
+xwde_inv WDE_N WDE_1 VDD VSS hinread_inv
+xwde_pre WDE_1 WDE_2 VDD VSS hinread_predrv
+xwde_drv WDE_2 WDE VDD VSS hinread_drv
+
+* WRP, taps 0 to 5
+xwrp_gate WRITE TAP0 TAP5_B WRP_N VDD VSS hinread_nand3
+xwrp_inv WRP_N WRP_1 VDD VSS hinread_inv
+xwrp_pre WRP_1 WRP_2 VDD VSS hinread_predrv
+xwrp_drv WRP_2 WRP VDD VSS hinread_drv
+.ends

@@ -1,0 +1,3 @@
+[pair]
+w_um = 2.0
+l_um = = 1

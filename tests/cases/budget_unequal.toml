@@ -1,0 +1,16 @@
+# Unequal terms worked by hand: dVT1 3 mV, pair geometry 1 mV, mirror current 4 mV
+[pair]
+w_um = 2.0
+l_um = 1.0
+id_ua = 20.0
+vov_v = 0.2
+avt_mv_um = 3.0
+awl_pct_um = 1.0
+
+[mirror]
+w_um = 8.0
+l_um = 1.0
+id_ua = 20.0
+vov_v = 0.4
+avt_mv_um = 12.0
+awl_pct_um = 2.0

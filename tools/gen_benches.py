@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Type out the whole-macro benches (bench/macro.sp, power.sp, leakage.sp, settle.sp) and their schedules."""
+
+import dataclasses
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORDS = 16
+BITS = 16
+ALL_ONES = (1 << BITS) - 1
+
+EDGE = 100e-12
+SOURCE_OHMS = 500
+Q_LOAD = "20f"
+REFERENCE_CODE = 3
+
+# Cells whose storage node the macro bench records for the write time: both ends of every row
+WATCHED_COLUMNS = (0, BITS - 1)
+# Columns whose sense amplifier internals the macro bench records
+PROBED_COLUMNS = (0, BITS - 1)
+# Sense amplifier nets: pair outputs (M1 side, M2 side), common source, tail mid node
+SENSE_NETS = {"out1": "diode", "out2": "out", "source": "common", "tail": "source"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    kind: str  # idle, write or read
+    address: int = 0
+    data: int = 0  # written data, or the data a read must return
+
+
+@dataclasses.dataclass(frozen=True)
+class Schedule:
+    name: str
+    period: float
+    cycles: tuple
+    first_edge: float
+    supply_steps: tuple = ()  # (time, 1 for the stepped level or 0 for the corner's vdd)
+    settings: tuple = ((0.0, REFERENCE_CODE, 0),)  # (time, reference code, sleep) from that time on
+
+    def setting(self, when):
+        """Reference code and sleep level in force at a time."""
+        return [entry for entry in self.settings if entry[0] <= when][-1][1:]
+
+    def clock_rise(self, index):
+        return self.first_edge + index * self.period
+
+    @property
+    def stop(self):
+        return self.clock_rise(len(self.cycles))
+
+
+def checkerboard(address):
+    return 0x5555 if address % 2 == 0 else 0xAAAA
+
+
+def macro_schedule():
+    cycles = [Cycle("idle")] * 3
+    cycles += [Cycle("write", word, checkerboard(word)) for word in range(WORDS)]
+    cycles += [Cycle("read", word, checkerboard(word)) for word in range(WORDS)]
+    cycles += [Cycle("write", word, checkerboard(word) ^ ALL_ONES) for word in range(WORDS)]
+    cycles += [Cycle("read", word, checkerboard(word) ^ ALL_ONES) for word in range(WORDS)]
+    cycles += [Cycle("write", 0, 0), Cycle("read", 0, 0), Cycle("write", 1, ALL_ONES), Cycle("read", 1, ALL_ONES)]
+    return Schedule("macro", 20e-9, tuple(cycles), 11e-9)
+
+
+def bounce_schedule():
+    """Reads with supply steps 5 ns before the clock edge and inside the sense window."""
+    cycles = [Cycle("idle")] * 2 + [Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA)]
+    cycles += [Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555),
+               Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA)]
+    schedule = Schedule("bounce", 20e-9, tuple(cycles), 11e-9)
+    steps = ((schedule.clock_rise(5) - 5e-9, 1), (schedule.clock_rise(7) - 5e-9, 0),
+             (schedule.clock_rise(8) + 1.2e-9, 1), (schedule.clock_rise(9) + 1.2e-9, 0))
+    return dataclasses.replace(schedule, supply_steps=steps)
+
+
+def settle_schedule():
+    """Reads a planned wait of 1 us after REF steps 3 to 0 to 7 and after SLEEP falls; no clock while waiting."""
+    wait = [Cycle("wait")] * 50
+    cycles = [Cycle("idle")] * 2 + [Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA), Cycle("read", 0, 0x5555)]
+    marks = {}
+    marks["code0"] = len(cycles)
+    cycles += wait + [Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555)]
+    marks["code7"] = len(cycles)
+    cycles += wait + [Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555)]
+    marks["sleep"] = len(cycles)
+    cycles += [Cycle("wait")] * 25
+    marks["wake"] = len(cycles)
+    cycles += wait + [Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555)]
+    schedule = Schedule("settle", 20e-9, tuple(cycles), 11e-9)
+    before = lambda mark: schedule.clock_rise(marks[mark]) - 10e-9
+    settings = ((0.0, REFERENCE_CODE, 0), (before("code0"), 0, 0), (before("code7"), 7, 0),
+                (before("sleep"), REFERENCE_CODE, 1), (before("wake"), REFERENCE_CODE, 0))
+    return dataclasses.replace(schedule, settings=settings)
+
+
+def fill_cycles():
+    return [Cycle("idle")] * 2 + [Cycle("write", word, checkerboard(word)) for word in range(WORDS)]
+
+
+def power_schedule():
+    # Reads of checkerboard words alternate with writes of the inverse, so every written cell flips
+    measured = []
+    for index in range(10):
+        word = index
+        if index % 2 == 0:
+            measured.append(Cycle("read", word, checkerboard(word)))
+        else:
+            measured.append(Cycle("write", word, checkerboard(word) ^ ALL_ONES))
+    fill = [dataclasses.replace(cycle) for cycle in fill_cycles()]
+    return Schedule("power", 50e-9, tuple(fill + measured), 26e-9), len(fill)
+
+
+def pin_levels(schedule):
+    """Per-cycle level of every input pin, applied half a period before that cycle's clock edge."""
+    levels = []
+    previous = {"EN": 0, "WE": 0, **{f"A{bit}": 0 for bit in range(4)}, **{f"D{bit}": 0 for bit in range(BITS)}}
+    for cycle in schedule.cycles:
+        now = dict(previous)
+        now["EN"] = int(cycle.kind in ("read", "write"))
+        if now["EN"]:
+            now["WE"] = int(cycle.kind == "write")
+            now.update({f"A{bit}": (cycle.address >> bit) & 1 for bit in range(4)})
+        if cycle.kind == "write":
+            now.update({f"D{bit}": (cycle.data >> bit) & 1 for bit in range(BITS)})
+        levels.append(now)
+        previous = now
+    return levels
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.4e} {level}" for time, level in points) + ")"
+
+
+def input_sources(schedule):
+    lines = ["* inputs through a source impedance, 100 ps edges, changed on the clock's falling edge"]
+    levels = pin_levels(schedule)
+    for pin in levels[0]:
+        points, old = [(0, "0")], 0
+        for index, level in enumerate(levels):
+            new = level[pin]
+            if new != old:
+                when = schedule.clock_rise(index) - schedule.period / 2
+                points += [(when, "{%s}" % ("vdd" if old else "0")), (when + EDGE, "{%s}" % ("vdd" if new else "0"))]
+                old = new
+        if len(points) == 1:
+            points = [(0, "{%s}" % ("vdd" if old else "0"))]
+        else:
+            points[0] = (0, "{0}")
+        lines.append(f"v_{pin.lower()} s_{pin.lower()} 0 {pwl(points)}")
+        lines.append(f"r_{pin.lower()} s_{pin.lower()} {pin.lower()} {SOURCE_OHMS}")
+    clock = [(0, "{0}")]
+    for index, cycle in enumerate(schedule.cycles):
+        if cycle.kind == "wait":
+            continue
+        rise = schedule.clock_rise(index)
+        fall = rise + schedule.period / 2
+        clock += [(rise, "{0}"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "{0}")]
+    lines.append(f"v_clk s_clk 0 {pwl(clock)}")
+    lines.append(f"r_clk s_clk clk {SOURCE_OHMS}")
+    return lines
+
+
+def static_pins(settings):
+    """REF and SLEEP, which the macro does not register, from a list of (time, code, sleep)."""
+    lines = ["* static pins: reference code and sleep"]
+    levels = {f"ref{bit}": [(time, (code >> bit) & 1) for time, code, _ in settings] for bit in range(3)}
+    levels["sleep"] = [(time, sleep) for time, _, sleep in settings]
+    for pin, steps in levels.items():
+        points, old = [(0, "{%s}" % ("vdd" if steps[0][1] else "0"))], steps[0][1]
+        for time, new in steps[1:]:
+            if new != old:
+                points += [(time, "{%s}" % ("vdd" if old else "0")), (time + EDGE, "{%s}" % ("vdd" if new else "0"))]
+                old = new
+        source = pwl(points) if len(points) > 1 else points[0][1]
+        lines += [f"v_{pin} s_{pin} 0 {source}", f"r_{pin} s_{pin} {pin} {SOURCE_OHMS}"]
+    return lines
+
+
+# The stepped supply stays inside 1.62 to 1.98 V: 180 mV down from the top half, up from the bottom half
+STEPPED = "{vdd > 1.79 ? vdd - 0.18 : vdd + 0.18}"
+
+
+def supply(schedule):
+    if not schedule.supply_steps:
+        return ["v_dd vdd 0 {vdd}"]
+    points, level = [(0, "{vdd}")], "{vdd}"
+    for time, stepped in schedule.supply_steps:
+        new = STEPPED if stepped else "{vdd}"
+        points += [(time, level), (time + 1e-9, new)]
+        level = new
+    return [f"v_dd vdd 0 {pwl(points)}"]
+
+
+def macro_instance():
+    pins = ("clk en we " + " ".join(f"a{bit}" for bit in range(4)) + " " + " ".join(f"d{bit}" for bit in range(BITS)) + " "
+            + " ".join(f"q{bit}" for bit in range(BITS)) + " ref0 ref1 ref2 sleep vdd 0")
+    lines = [f"xmacro {pins} hinread"]
+    lines += [f"c_q{bit} q{bit} 0 {Q_LOAD}" for bit in range(BITS)]
+    return lines
+
+
+def macro_saves():
+    nodes = ["clk", "vdd", "xmacro.lat", "xmacro.vref", "xmacro.wde", "xmacro.eq", "xmacro.tail", "xmacro.pre_b"]
+    nodes += [f"q{bit}" for bit in range(BITS)]
+    nodes += [f"xmacro.xcol{bit}.rbl" for bit in range(BITS)]
+    nodes += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]
+    nodes += [f"xmacro.xcol{bit}.xcell{row}.q" for bit in WATCHED_COLUMNS for row in range(WORDS)]
+    nodes += [f"xmacro.xcol{bit}.xsa.{net}" for bit in PROBED_COLUMNS for net in SENSE_NETS.values()]
+    return nodes
+
+
+HEADER = "* Generated by tools/gen_benches.py; do not edit by hand."
+# Levels above the leaf cells, which the sign-off configuration supplies itself
+PARENTS = ["hinread_bitcell", "hinread_column", "hinread_control", "hinread_rowdec", "hinread"]
+INCLUDES = [f".include spice/{name}.spice" for name in PARENTS]
+
+
+def macro_deck(schedule, title):
+    nodes = " ".join(f"v({node})" for node in macro_saves())
+    lines = [title, HEADER, *INCLUDES, ".option num_threads=1 klu", ""]
+    lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
+    lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e}", "", ".control", f"save {nodes}", "run",
+                                 "set filetype=binary", f"write {schedule.name}.raw {nodes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def power_deck():
+    schedule, fill = power_schedule()
+    start, stop = schedule.clock_rise(fill), schedule.stop
+    lines = ["hinread power at 20 MHz, alternating read and write", HEADER,
+             "* The checkerboard is written to every word first, so no cell rests at its trip point.",
+             *INCLUDES, ".option num_threads=1 klu", ""]
+    lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
+    lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
+                                 ".control", "save i(v_dd)", "run",
+                                 f"meas tran supply_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
+                                 "let power_uw = -supply_current * v(vdd)[0] * 1e6",
+                                 "echo \"power_uw = $&power_uw\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck():
+    cycles = fill_cycles()
+    schedule = Schedule("leakage", 20e-9, tuple(cycles), 11e-9)
+    asleep = schedule.stop + 20e-9
+    stop = asleep + 1.5e-6
+    schedule = dataclasses.replace(schedule, settings=((0.0, REFERENCE_CODE, 0), (asleep, REFERENCE_CODE, 1)))
+    lines = ["hinread standby current in SLEEP", HEADER,
+             "* Every word holds the checkerboard before SLEEP rises; the current is averaged after VREF and the bias",
+             "* lines have decayed.", *INCLUDES, ".option num_threads=1 klu", ""]
+    lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
+    lines += macro_instance() + ["", f".tran 2n {stop:.4e}", "",
+                                 ".control", "save i(v_dd)", "run",
+                                 f"meas tran standby_current avg i(v_dd) from={stop - 0.2e-6:.4e} to={stop:.4e}",
+                                 "let standby_ua = -standby_current * 1e6",
+                                 "echo \"standby_ua = $&standby_ua\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    (ROOT / "bench" / "macro.sp").write_text(macro_deck(macro_schedule(), "hinread whole macro: checkerboard and inverse"))
+    (ROOT / "bench" / "bounce.sp").write_text(macro_deck(bounce_schedule(), "hinread supply steps before and during sensing"))
+    (ROOT / "bench" / "settle.sp").write_text(macro_deck(settle_schedule(), "hinread reference settling after REF steps and SLEEP"))
+    (ROOT / "bench" / "power.sp").write_text(power_deck())
+    (ROOT / "bench" / "leakage.sp").write_text(leakage_deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Figures of the whole-macro bench, from the waveforms it writes in its run folder."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import gen_benches  # noqa: E402
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file with one real plot, by lower-case name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such waveform file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not an ngspice binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(header):
+        if ":" in line and not line.startswith("\t"):
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+            if key.strip().lower() == "variables":
+                names = [row.split()[1].lower() for row in header[index + 1:] if row.strip()]
+                break
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header has no variable or point count") from None
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path}: complex data, expected a transient")
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variable names for {count} variables")
+    data = numpy.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size < count * points:
+        raise MeasureError(f"{path}: {data.size} values, expected {count * points}")
+    table = data[: count * points].reshape(points, count)
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def vector(signals, node):
+    for name in (f"v({node})".lower(), node.lower()):
+        if name in signals:
+            return signals[name]
+    raise MeasureError(f"the waveforms hold no vector {node}")
+
+
+def crossing(time, values, level, start, stop, rising):
+    """First time in [start, stop] at which values pass level in the given direction, or None."""
+    inside = numpy.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 2:
+        return None
+    first, last = max(inside[0] - 1, 0), inside[-1]
+    span_t, span_v = time[first:last + 1], values[first:last + 1]
+    above = span_v >= level
+    edges = numpy.nonzero(~above[:-1] & above[1:])[0] if rising else numpy.nonzero(above[:-1] & ~above[1:])[0]
+    for edge in edges:
+        t0, t1, v0, v1 = span_t[edge], span_t[edge + 1], span_v[edge], span_v[edge + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= when <= stop:
+            return float(when)
+    return None
+
+
+def sample(time, values, when):
+    return float(numpy.interp(when, time, values))
+
+
+def macro_figures(signals, schedule):
+    """errors, access, margins, write time and sense-amplifier probes of one run of the macro bench."""
+    time = vector(signals, "time")
+    supply = vector(signals, "vdd")
+    clock = vector(signals, "clk")
+    latch = vector(signals, "xmacro.lat")
+    reference = vector(signals, "xmacro.vref")
+    enable = vector(signals, "xmacro.wde")
+    figures = {"vref_error_mv": [], "errors": 0, "access_ns": [], "margin1_mv": [], "margin0_mv": [], "write_ns": [],
+               "wde_after_wwl_ns": [], "pair_diff_mv": [], "vds_m1_mv": [], "vds_m2_mv": [],
+               "vds_cascode_mv": [], "vds_source_mv": []}
+    for index, cycle in enumerate(schedule.cycles):
+        start = schedule.clock_rise(index)
+        stop = start + schedule.period
+        vdd = sample(time, supply, start)
+        edge = crossing(time, clock, vdd / 2, start - schedule.period / 4, stop, True)
+        if edge is None:
+            raise MeasureError(f"cycle {index}: no clock edge")
+        if cycle.kind == "read":
+            _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures)
+        elif cycle.kind == "write":
+            _write(signals, cycle, edge, stop, vdd, enable, figures)
+    return figures
+
+
+def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
+    time = vector(signals, "time")
+    strobe = crossing(time, latch, vdd / 2, edge, stop, True)
+    if strobe is None:
+        raise MeasureError(f"read of word {cycle.address} at {edge * 1e9:.2f} ns: LAT never rose")
+    settled = stop - 1e-9
+    # Q is judged against the supply at the end of the cycle, which a supply step may have moved
+    final = sample(time, vector(signals, "vdd"), settled)
+    for bit in range(gen_benches.BITS):
+        expected = (cycle.data >> bit) & 1
+        output = vector(signals, f"q{bit}")
+        level = sample(time, output, settled)
+        if abs(level - expected * final) > 0.1 * final:
+            figures["errors"] += 1
+        if (sample(time, output, edge) > vdd / 2) != bool(expected):
+            target = 0.9 * final if expected else 0.1 * final
+            reached = crossing(time, output, target, edge, stop, bool(expected))
+            figures["access_ns"].append(((reached if reached is not None else stop) - edge) * 1e9)
+        bitline = sample(time, vector(signals, f"xmacro.xcol{bit}.rbl"), strobe)
+        vref = sample(time, reference, strobe)
+        if bit == 0:
+            code, _ = schedule.setting(strobe)
+            ideal = sample(time, vector(signals, "vdd"), strobe) * (1 - (code + 1) / 45)
+            figures["vref_error_mv"].append((vref - ideal) * 1e3)
+        figures["margin1_mv" if expected else "margin0_mv"].append((bitline - vref if expected else vref - bitline) * 1e3)
+    wordline = vector(signals, f"xmacro.rwl{cycle.address}")
+    opened = crossing(time, wordline, vdd / 2, edge, stop, True)
+    if opened is None:
+        raise MeasureError(f"read of word {cycle.address} at {edge * 1e9:.2f} ns: RWL never rose")
+    window = (time >= opened) & (time <= strobe)
+    nets = gen_benches.SENSE_NETS
+    for bit in gen_benches.PROBED_COLUMNS:
+        expected = (cycle.data >> bit) & 1
+        prefix = f"xmacro.xcol{bit}.xsa."
+        out1, out2 = vector(signals, prefix + nets["out1"]), vector(signals, prefix + nets["out2"])
+        source, tail = vector(signals, prefix + nets["source"]), vector(signals, prefix + nets["tail"])
+        difference = sample(time, out2, strobe) - sample(time, out1, strobe)
+        figures["pair_diff_mv"].append((difference if expected else -difference) * 1e3)
+        figures["vds_m1_mv"].append(float(numpy.min(out1[window] - source[window])) * 1e3)
+        figures["vds_m2_mv"].append(float(numpy.min(out2[window] - source[window])) * 1e3)
+        figures["vds_cascode_mv"].append(float(numpy.min(source[window] - tail[window])) * 1e3)
+        figures["vds_source_mv"].append(float(numpy.min(tail[window])) * 1e3)
+
+
+def _write(signals, cycle, edge, stop, vdd, enable, figures):
+    time = vector(signals, "time")
+    wordline = vector(signals, f"xmacro.wwl{cycle.address}")
+    opened = crossing(time, wordline, vdd / 2, edge, stop, True)
+    closed = crossing(time, wordline, vdd / 2, opened or edge, stop, False)
+    released = crossing(time, enable, vdd / 2, opened or edge, stop, False)
+    if opened is None or closed is None or released is None:
+        raise MeasureError(f"write of word {cycle.address} at {edge * 1e9:.2f} ns: WWL or WDE did not pulse")
+    figures["wde_after_wwl_ns"].append((released - closed) * 1e9)
+    for bit in gen_benches.WATCHED_COLUMNS:
+        expected = (cycle.data >> bit) & 1
+        node = vector(signals, f"xmacro.xcol{bit}.xcell{cycle.address}.q")
+        before = sample(time, node, opened)
+        if (before > vdd / 2) == bool(expected):
+            continue
+        target = 0.9 * vdd if expected else 0.1 * vdd
+        done = crossing(time, node, target, opened, stop, bool(expected))
+        figures["write_ns"].append(((done if done is not None else stop) - opened) * 1e9)
+
+
+def report(figures):
+    """Lines 'name = number'; the worst case where the row takes a worst."""
+    worst = {"access_ns": max, "write_ns": max, "wde_after_wwl_ns": min, "pair_diff_mv": min,
+             "vds_m1_mv": min, "vds_m2_mv": min, "vds_cascode_mv": min, "vds_source_mv": min,
+             "margin1_mv": min, "margin0_mv": min}
+    lines = [f"errors = {figures['errors']}"]
+    for name, pick in worst.items():
+        if not figures[name]:
+            raise MeasureError(f"no value of {name} was measured")
+        lines.append(f"{name} = {pick(figures[name]):.4f}")
+    lines += [f"margin_mv = {min(figures['margin1_mv']):.4f}", f"margin_mv = {min(figures['margin0_mv']):.4f}"]
+    lines += [f"vref_error_mv = {max(figures['vref_error_mv'], key=abs):.4f}"]
+    return lines
+
+
+def settle_report(figures, schedule):
+    """Read errors and the VREF error at the last reads after each planned wait."""
+    reads = [index for index, cycle in enumerate(schedule.cycles) if cycle.kind == "read"]
+    errors = [f"errors = {figures['errors']}"]
+    names = ["start", "code0", "code0", "code7", "code7", "wake", "wake"]
+    if not len(figures["vref_error_mv"]) == len(reads) == len(names):
+        raise MeasureError(f"{len(figures['vref_error_mv'])} VREF samples for {len(reads)} reads")
+    return errors + [f"vref_error_{name}_mv = {value:.4f}"
+                     for name, value in zip(names, figures["vref_error_mv"]) if name != "start"]
+
+
+SCHEDULES = {"macro": gen_benches.macro_schedule, "bounce": gen_benches.bounce_schedule,
+             "settle": gen_benches.settle_schedule}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(SCHEDULES))
+    parser.add_argument("--raw", help="waveform file (default: BENCH.raw in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
+    try:
+        signals = read_raw(raw)
+        schedule = SCHEDULES[args.bench]()
+        figures = macro_figures(signals, schedule)
+        lines = settle_report(figures, schedule) if args.bench == "settle" else report(figures)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
