@@ -99,5 +99,9 @@ corner.
      - VDD falls from 1.98 to 1.80 V 5 ns before CLK. The precharged RBL follows at once, but VREF
        sits behind 5 pF and at least 14.6 kohm (73 ns), so a stored 1 reads as 0.
      - serious
-     - See the supply-step section of the README.
-     - ``bench/bounce.sp``, with 180 mV steps 5 ns before CLK and inside the sense window.
+     - VREF is decoupled through 5 pF of MIM to a plate node. A PMOS switch ties the plate to VDD
+       while PRE_B is low, so VREF follows a step at once, and the plate floats on 9.5 pF to VSS
+       while sensing, so VREF then holds against VSS like the floating RBL.
+     - ``bench/bounce.sp`` (rows supply_step_function and supply_step_margin of the project's own
+       configuration), with 180 mV steps 5 ns before CLK and inside the sense window at every
+       corner.

@@ -39,6 +39,10 @@ OUTN, both low at reset.
      - nfet_01v8
      - 8 / 0.15
      - small gate charge drawn from VBC
+   * - keep-alive
+     - nfet_01v8
+     - 0.5 / 2.5
+     - about 1 uA between reads, so the common source and the mirror rest near their operating points
    * - latch inputs
      - nfet_01v8
      - 2 / 1
@@ -93,8 +97,11 @@ tools/offset_budget.py from these figures:
    * - total
      - 5.02
 
-The offset testbench gives 5.17 mV sigma over 16 mismatch samples at tt, against the
-specification's limit of 6 mV. The stretch row of 4 mV is not met. The mean trip point is 22 mV
+The offset testbench gives 5.31 mV sigma over the 40 fixed-seed samples of the offset row at tt
+(``signoff sim signoff/hinread.toml offset --corner tt --samples 40``, with the keep-alive device
+in place), against the specification's limit of 6 mV. A mirror of twice the area (20/0.5) was
+tried and gave 6.47 mV over 16 samples, because its larger node halves the pair's integrating gain
+and so doubles the latch's share. The stretch row of 4 mV is not met. The mean trip point is 22 mV
 below VREF, because the ramped bitline has fallen further by the time the pair's output has caught
 up. This shift favours a stored 1 and costs a stored 0 the same amount of margin.
 
@@ -196,8 +203,14 @@ Ladder
 
 The ladder is 45 res_high_po units of 0.69 um by 7.4 um (4.0 kohm) from VDD to an NMOS enable of
 4 um by 0.15 um, which a local inverter turns off in SLEEP. A static 3:8 decoder of NAND3 gates
-drives PMOS switches of 1 um by 0.15 um, so code k puts tap k+1 on VREF. Ten nfet_01v8 capacitors
-of 10 um by 6 um, about 5 pF, decouple VREF to VSS.
+drives PMOS switches of 1 um by 0.15 um, so code k puts tap k+1 on VREF.
+
+VREF is decoupled by 5 pF of MIM (four 25 um by 25 um plates, m3_2 stacked over m3_1) to a plate
+node rather than to VSS. While PRE_B is low, six 10 um pfet_01v8 switches tie the plate to VDD, so
+VREF follows a supply step at once, as the precharged RBL does. When PRE_B rises the switches open
+and the plate floats on 9.5 pF of nfet_01v8 capacitance (twenty 10 um by 6 um devices) to VSS, so
+VREF then holds against VSS, as the floating RBL does. A MOS capacitor cannot stand in for the MIM,
+because only 0.04 to 0.32 V sits across it.
 
 .. list-table:: Ladder at tt, operating point
    :header-rows: 1
@@ -216,13 +229,16 @@ of 10 um by 6 um, about 5 pF, decouple VREF to VSS.
      - 0.34
 
 The error grows by about 0.04 mV a code at tt and stays under 0.4 mV at ss and ff. The ladder draws
-10.0 uA at tt. In a transient at tt with 50 fF of wire on VREF, VREF was within 0.04 mV of its
-target 1 us after a step from code 3 to code 0, within 0.67 mV 1 us after a step from code 0 to
-code 7, and within 0.68 mV 1 us after SLEEP fell at code 7.
+10.0 uA at tt. In a scratch transient of the ladder with its switched-plate decoupling, VREF was
+within 0.04 mV of its target 1 us after a step from code 3 to code 0, and within 0.95 mV (tt),
+1.11 mV (ss) and 1.07 mV (ff) 1 us after a step from code 0 to code 7. After SLEEP fell at code 7 it
+was within 1 mV after 852 to 863 ns.
 
 What was not run
 ----------------
 
-The ladder settling and the headroom table were run at the corners named above only. The offset
-testbench was run at tt only, with 16 samples. The VREF dip from 16 pairs turning on together, the
-VBC dip from 16 cascode gates, and the latch resolution at ff were not simulated here.
+The ladder settling and the headroom table were run at the corners named above only, in scratch
+decks, before the keep-alive device was added. The offset testbench was run at tt only, as its row
+asks. The VREF dip from 16 pairs turning on together is seen only through the macro bench's
+``vref_error_mv``, and the VBC dip from 16 cascode gates only through its ``vds_cascode_mv`` and
+``vds_source_mv``. The latch resolution at ff was not simulated on its own.

@@ -12,6 +12,10 @@ Xtail_source source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 
 * cascode, short to keep the gate charge drawn from VBC at each read small
 Xtail_cascode common cascode_gate source VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* About 1 uA stays on between reads, so the common source and the mirror sit near their operating
+* points and do not drag a released RBL down through M1 when TAIL rises. Off in SLEEP with VBN.
+Xkeep common VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * The tail is gated at the cascode gate, so no third device sits in series with the pair.
 * The pass PMOS is lvt because VBC is near 1.05 V at ss and sf, where a pfet_01v8 barely conducts.
 Xgate_n cascode_gate TAIL VBC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

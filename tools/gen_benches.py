@@ -234,7 +234,7 @@ def power_deck():
              *INCLUDES, ".option num_threads=1 klu", ""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
-                                 ".control", "save i(v_dd)", "run",
+                                 ".control", "save i(v_dd) v(vdd)", "run",
                                  f"meas tran supply_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
                                  "let power_uw = -supply_current * v(vdd)[0] * 1e6",
                                  "echo \"power_uw = $&power_uw\"", ".endc", ".end"]

@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures name
+the scratch run or bench that showed them.
+
+Sense path
+----------
+
+**Stored 1 pulled below VREF by the tail turn-on.** In a one-column scratch bench at tt a stored 1
+was read with only about 2 mV over VREF, and at ss a later read of a 1 never resolved. The pair's
+RBL-side device (nfet 10/0.5, about 30 fF of gate) ties RBL to the common source, which falls about
+0.6 V when TAIL rises and was still falling when PRE_B released RBL. The precharge PMOS went from
+1 um to 2 um, which cut the droop at tt from 81 to 31 mV while PRE_B is low, but the pull after
+release stayed.
+
+**Pair not settled when RBL floats.** With TAIL only 0.3 to 0.4 ns ahead of PRE_B, the whole macro
+at tt gave a stored-1 margin of 73 mV against 80 mV (macro bench, first run), and a one-column
+scratch bench gave 81 mV at tt, 65 mV at ss and 60 mV at sf. The common source (1.43 to 0.81 V)
+and the mirror node (1.80 to 1.08 V) slew with only the 40 uA tail current. Moving TAIL 1 ns
+earlier would have fixed it but costs 1 ns of access time. Instead a 0.5/2.5 nfet from the common
+source to VSS, gated by VBN, keeps about 1 uA flowing between reads, so both nodes rest near their
+operating points. The scratch bench then gave 171 mV (tt), 136 mV (ss), 118 mV (sf), 156 mV (fs)
+and 198 mV (ff). It costs about 16 uA from VDD while awake and nothing in SLEEP.
+
+**Mirror too slow to settle.** A 20 um2 lvt mirror (40/0.5) was still 40 mV from its final level
+when LAT rose, 2.1 ns after TAIL. Its node carries about 0.45 pF and slews with the tail current
+alone. The mirror went to 5 um2 (10/0.5) and the pair to 10/0.5 to win the offset back.
+
+**Asymmetric latch kickback.** The pair's output node had far less capacitance than the diode node,
+so the latch kickback moved it about three times as far and shifted the trip point by about +90 mV
+(offset bench). A dummy lvt gate of the mirror's size on the output node makes the kickback common
+mode. The mean trip point is now -22 mV at tt.
+
+**Tail collapse at ss.** A pfet_01v8 pass device barely conducts VBC (about 1.06 V) at ss and
+-20 C, and the nfet half of the gate is off there, so the tail fell to 12 to 17 uA. The pass PMOS
+is now lvt and the VBC diode longer (L 6 um), which gives 40.5 uA at ss.
+
+Reference
+---------
+
+**VREF lags a supply step.** With the 5 pF decoupling to VSS, a 180 mV drop of VDD 5 ns before CLK
+left a stored 1 at -84 mV (tt) and -51 mV (ff) against VREF in a 16-column scratch bench, so it
+read as 0. VREF sits behind at least 14.6 kohm and 5 pF (73 ns). The decoupling now sits between
+VREF and a plate node that a PMOS switch ties to VDD while PRE_B is low, and that floats on a
+9.5 pF MOS capacitor to VSS while sensing. The same bench then gave 49 mV (tt) and 83 mV (ff), and
+every stored 1 read right.
+
+Control
+-------
+
+**Delay stage too coarse.** Inverter pairs of L = 1 um gave about 1 ns a stage, too coarse to place
+EQ and LAT. The stages now use L = 0.5 um, about 0.37 ns a stage at tt.
+
+**Slow read start.** One EN one-shot flop, gated by the registered WE behind a four-inverter guard,
+put RWL at 1.28 ns and LAT 2.1 ns after RWL at tt. EN and WE are now decoded before the clock into
+a read flop and a write flop, so neither can glitch, and TAIL and WDE start from the flops
+directly. RWL is now at 1.06 ns.
+
+Benches and tools
+-----------------
+
+**Offset bench timing in seconds.** The PWL times were first written without the n suffix, so TAIL
+never rose and the pair gain read 0. The bench now stops with an error when the measured gain is
+below 0.5.
+
+**Control vectors lost in ngspice.** ``let`` vectors vanish when ``tran`` makes a new plot, which
+broke the offset bisection. The bench keeps its vectors in a plot of its own and passes results with
+``set``.
+
+**wrdata with long hierarchical names.** ``wrdata`` with a long list of ``xctl.`` names stopped with
+a syntax error and wrote nothing. The benches write binary raw files instead.
+
+**Macro bench forced to 20 ps steps.** ``.tran 20p`` sets the largest time step to 20 ps in ngspice,
+so the 1.43 us macro bench needed over 70,000 steps and had not finished after 19 minutes at tt.
+With ``.tran 1n`` the step is limited by the truncation error alone, and the bench finishes in about
+10 minutes.
+
+**Access time taken from bits that did not move.** The first measurement script timed every bit of
+the first read, including bits whose Q already held the right value, and reported the whole cycle
+as the access time. It now times only the bits whose Q must change.
