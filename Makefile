@@ -1,8 +1,10 @@
 # hinread: generated netlists, tables, tests and sign-off
 PYTHON ?= python3
 CONFIG := signoff/hinread.toml
+# A whole-macro ngspice run holds about 3 GB, so at most six run at once on a 24 GB machine.
+JOBS ?= 6
 
-.PHONY: test pytest signoff pending netlists tables checkerboard settle plots corners
+.PHONY: test pytest signoff pending netlists tables checkerboard settle corners
 
 test: pytest signoff pending
 
@@ -11,7 +13,7 @@ pytest:
 
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
 	grep -q '^SIGNOFF \(PASS\|OPEN\)' build/signoff.log
 	! grep -q '^hinread:spec:function_typical' signoff/pending
 
@@ -33,4 +35,4 @@ settle:
 	signoff sim $(CONFIG) settle --corner tt
 
 corners:
-	for corner in tt ss ff sf fs; do signoff sim $(CONFIG) macro --corner $$corner; done
+	signoff sim $(CONFIG) macro -j 5

@@ -259,12 +259,20 @@ def leakage_deck():
     return "\n".join(lines) + "\n"
 
 
+def decks():
+    """Every generated deck, by its path under bench/."""
+    return {
+        "macro.sp": macro_deck(macro_schedule(), "hinread whole macro: checkerboard and inverse"),
+        "bounce.sp": macro_deck(bounce_schedule(), "hinread supply steps before and during sensing"),
+        "settle.sp": macro_deck(settle_schedule(), "hinread reference settling after REF steps and SLEEP"),
+        "power.sp": power_deck(),
+        "leakage.sp": leakage_deck(),
+    }
+
+
 def main():
-    (ROOT / "bench" / "macro.sp").write_text(macro_deck(macro_schedule(), "hinread whole macro: checkerboard and inverse"))
-    (ROOT / "bench" / "bounce.sp").write_text(macro_deck(bounce_schedule(), "hinread supply steps before and during sensing"))
-    (ROOT / "bench" / "settle.sp").write_text(macro_deck(settle_schedule(), "hinread reference settling after REF steps and SLEEP"))
-    (ROOT / "bench" / "power.sp").write_text(power_deck())
-    (ROOT / "bench" / "leakage.sp").write_text(leakage_deck())
+    for name, text in decks().items():
+        (ROOT / "bench" / name).write_text(text)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ def mosfet(name, drain, gate, source, body, kind, width, reason):
             f"ad={area} as={area} pd={perimeter} ps={perimeter}  $ {reason}")
 
 
-def main():
+def text():
     ports = ([f"AR{i}" for i in range(4)] + ["RDP", "WRP"]
              + [f"RWL{r}" for r in range(ROWS)] + [f"WWL{r}" for r in range(ROWS)] + ["VDD", "VSS"])
     lines = [
@@ -53,7 +53,11 @@ def main():
         lines.append(mosfet(f"MWRITE{r}P", f"WWL{r}", f"WWL{r}_N", "VDD", "VDD", "p", write_p, write_reason))
         lines.append(mosfet(f"MWRITE{r}N", f"WWL{r}", f"WWL{r}_N", "VSS", "VSS", "n", write_n, write_reason))
     lines.append(".ends")
-    OUTPUT.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    OUTPUT.write_text(text())
 
 
 if __name__ == "__main__":
