@@ -30,6 +30,27 @@ screens read margin on every column in production test.
 
 RESULTS_TABLE
 
+## How a read works
+
+CLK rises and the input registers capture A, WE, EN and D. For a read, TAIL turns on the 16 sense
+amplifiers while PRE_B still holds every RBL at VDD, then PRE_B rises and the addressed RWL rises.
+A stored 0 discharges its RBL through the cell's read port, a stored 1 leaves it near VDD. EQ,
+which has shorted the pair's two outputs since the last read, falls about 0.5 ns before LAT, so the
+pair integrates RBL - VREF onto its output. LAT fires the StrongARM latch and the set-reset output
+latch passes the decision to Q, where it stays until the next read. A write lowers WBL or WBLB
+through the write drivers (WDE) before the addressed WWL rises, and WWL falls before WDE does.
+
+Three details matter to a user of the macro:
+
+- About 1 uA of tail current stays on in every sense amplifier between reads (16 uA in all), so
+  that the pair's common source and mirror do not pull a released RBL down when TAIL rises. SLEEP
+  turns it off with the rest of the bias.
+- VREF is decoupled to a plate that follows VDD while PRE_B is low and floats on a capacitor to VSS
+  while sensing. VREF therefore tracks a supply step that arrives before a read, as the precharged
+  RBL does, and holds through a step inside the sense window, as the floating RBL does.
+- REF and SLEEP are not registered. After a change of REF or a fall of SLEEP, wait 1 us before the
+  next access.
+
 ## On a fresh machine
 
 The project needs the sign-off command `signoff`, ngspice 45 and the sky130A PDK under
