@@ -22,7 +22,8 @@ corner.
      - serious
      - Mirror in pfet_01v8_lvt (10/0.5). The mirror term is budgeted as dVT3 gm3/gm1.
      - Macro bench figures ``vds_m1_mv``, ``vds_m2_mv``, ``vds_cascode_mv`` and ``vds_source_mv``
-       (least VDS in the sense window) at every corner, and the offset row.
+       (least VDS in the sense window; the last is the tail source and its foot switch together) at
+       every corner, and the offset row.
    * - R2
      - With RBL held 144 mV above VREF while the tail turns on, the pair rests fully steered and
        the mirror recovers too slowly, so a stored 0 is latched as 1 at ss.

@@ -34,7 +34,32 @@ mode. The mean trip point is now -22 mV at tt.
 
 **Tail collapse at ss.** A pfet_01v8 pass device barely conducts VBC (about 1.06 V) at ss and
 -20 C, and the nfet half of the gate is off there, so the tail fell to 12 to 17 uA. The pass PMOS
-is now lvt and the VBC diode longer (L 6 um), which gives 40.5 uA at ss.
+was made lvt and the VBC diode longer (L 6 um), which gave 40.5 uA at ss. The gated cascode was
+later replaced by a foot switch (next entry).
+
+**Cascode gate bled VBC dry.** Gating the tail at the cascode gate charged 16 cascode gates from
+VBC at every read and dumped them to VSS after it, about 0.25 pC a read, more than the 5 uA VBC
+branch restores between reads at 20 MHz. In the macro bench at ss with VBC saved (run
+third_before_ss), VBC fell from 1.087 V to 0.70 V over the 16 reads of the checkerboard, and the
+stored-1 margin of those reads fell from 144 mV to 76 mV. The cascode gate now sits on VBC at all
+times, and a foot switch under the tail source, driven by TAIL, gates the current.
+
+**VBN dip from the foot switch.** With the foot switch under an 8 um by 1 um tail source, every
+read moved the source of 16 large devices and took their channel charge from VBN, which dipped about
+85 mV at ss (run third_foot_ss). The tail source is now eight 1 um by 0.5 um units (4 um2 of gate
+in all), the bias diode has a matching foot, and VBN has six 0.5 pF MOS capacitors instead of two.
+
+**Stored 1 pulled down after release.** With the foot switch in, the checkerboard reads at ss were
+steady (99 to 120 mV), but the all-ones word read with a stored-1 margin of 77.5 mV (run
+third_foot_ss): every RBL drooped 45 to 66 mV after PRE_B released it, following the common source
+as it fell about 0.14 V when the tail turned on. PRE_B and RDP now start one delay stage later
+(TAP1), when the common source has mostly settled.
+
+**Tail ratio moved with the corner.** A 4 um by 0.5 um tail source over a 0.5 um by 0.5 um bias
+diode gave 25 to 46 uA over the five processes at 1.8 V in a scratch operating point, against 34 uA
+at tt, because the narrow and the wide device shift their thresholds differently. The tail is now
+eight copies of the diode's own 1 um by 0.5 um unit; tools/tail_op.py gives 28 to 41 uA over the
+sign-off corners, following the bias branch alone.
 
 Reference
 ---------

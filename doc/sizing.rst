@@ -6,8 +6,9 @@ Sense amplifier
 
 Each column senses its read bitline (INP) against VREF (INN) with an NMOS pair (M1, M2) loaded by a
 pfet_01v8_lvt current mirror (M3 diode-connected on the M1 side, M4 on the output side). A cascoded
-tail sinks 40 uA while TAIL is high. It is switched at the cascode gate, which a transmission gate
-connects to VBC and a pull-down holds at VSS, so the pair sees only two tail devices in series. An
+tail sinks about 34 uA at tt while TAIL is high. The tail source and cascode keep their gates on VBN and VBC at
+all times, and a foot switch under the tail source, driven by TAIL, gates the current. The foot
+drops under 10 mV, and the bias diode has a copy of it at one eighth of its width. An
 equalising switch shorts the two pair outputs while EQ is high. When LAT rises a StrongARM latch,
 whose input devices are driven by the two pair outputs, resolves, and two inverters give OUTP and
 OUTN, both low at reset.
@@ -33,12 +34,17 @@ OUTN, both low at reset.
      - equal capacitance on both pair outputs
    * - tail source
      - nfet_01v8
-     - 8 / 1
-     - 8 times the bias diode, Vdsat about 0.16 V
+     - 8 copies of 1 / 0.5
+     - 8 units of the bias diode, equal widths for a ratio that holds at every corner; small gate
+       area, because the foot moves its source at every read
    * - tail cascode
      - nfet_01v8
      - 8 / 0.15
-     - small gate charge drawn from VBC
+     - Vdsat, small gate capacitance on VBC
+   * - foot switch
+     - nfet_01v8
+     - 4 / 0.15
+     - under 10 mV at the tail current
    * - keep-alive
      - nfet_01v8
      - 0.5 / 2.5
@@ -167,36 +173,42 @@ Bias
 ----
 
 Each bias line is a res_high_po resistor of 0.35 um by 230 um from VDD, through a PMOS switch that
-opens in SLEEP, into a diode-connected NMOS. VBN comes from a 1 um by 1 um diode, one eighth of a
-tail source, and VBC from a 0.5 um by 6 um diode, whose larger VGS leaves the tail source about
-0.25 V of VDS. Both lines are pulled to VSS in SLEEP and decoupled by nfet_01v8 capacitors, 1 pF on
-VBN and 3 pF on VBC. VBC carries the larger capacitor because every read charges 16 cascode gates
-from it. There is no start-up circuit because nothing is self-biased.
+opens in SLEEP, into a diode-connected NMOS. VBN comes from a 1 um by 0.5 um diode, one unit of the
+eight that make a tail source, over an always-on copy of the foot switch at one eighth of its width, and VBC from a 0.5 um
+by 6 um diode, whose larger VGS leaves the tail source about 0.25 V of VDS. Both lines are pulled to
+VSS in SLEEP and decoupled by nfet_01v8 capacitors of 10 um by 6 um, six on VBN and two on VBC. VBN
+carries more because every read moves the channel charge of 16 tail sources, and because VBN sits
+close to the threshold, where a MOS capacitor gives well under its full 0.5 pF. There is no start-up
+circuit because nothing is self-biased.
 
-.. list-table:: Tail current of one column, operating point, pair balanced 0.1 V below VDD
+.. list-table:: Sense amplifier supply current (tail and keep-alive) and bias supply current,
+   operating point, TAIL high, both inputs at VREF of code 3 (tools/tail_op.py, run on 2026-12-25)
    :header-rows: 1
 
    * - Corner
-     - Tail (uA)
+     - Sense amplifier (uA)
      - Bias supply current (uA)
    * - tt, 1.80 V, 25 C
-     - 41.0
+     - 35.2
      - 7.2
    * - ss, 1.62 V, -20 C
-     - 38.9
+     - 28.9
      - 6.0
    * - ff, 1.98 V, 85 C
-     - 41.1
-     - 8.2
+     - 40.7
+     - 8.3
    * - sf, 1.62 V, -20 C
-     - 34.3
-     -
+     - 29.9
+     - 6.4
    * - fs, 1.62 V, 85 C
-     - 33.1
-     -
+     - 28.4
+     - 5.6
 
 These were run with the PDK's nominal resistors. Under the sign-off corners the resistors move with
-ss and ff, and the tail current moves with them.
+ss and ff, and the tail current moves with them. The tail follows the bias branch, which follows
+VDD less VBN over the resistor. An earlier tail of one 4 um by 0.5 um device over a 0.5 um by 0.5 um
+diode, at the same nominal current, gave 25 to 46 uA over the corners at 1.8 V (a scratch operating
+point), because narrow and wide devices shift their thresholds differently with the corner.
 
 Ladder
 ------
@@ -240,5 +252,5 @@ What was not run
 The ladder settling and the headroom table were run at the corners named above only, in scratch
 decks, before the keep-alive device was added. The offset testbench was run at tt only, as its row
 asks. The VREF dip from 16 pairs turning on together is seen only through the macro bench's
-``vref_error_mv``, and the VBC dip from 16 cascode gates only through its ``vds_cascode_mv`` and
-``vds_source_mv``. The latch resolution at ff was not simulated on its own.
+``vref_error_mv``. The bias lines VBN and VBC are saved by the macro bench but have no printed
+figure; the tail's state shows in ``vds_cascode_mv`` and ``vds_source_mv``. The latch resolution at ff was not simulated on its own.

@@ -43,7 +43,7 @@ xwrite_req EN_B WE_B WRITE_D VDD VSS hinread_nor2
 xread_reg READ_D CLOCK RESET READ VDD VSS hinread_dffr
 xwrite_reg WRITE_D CLOCK RESET WRITE VDD VSS hinread_dffr
 
-* start of the delay line, seven inverters put PRE_B about 0.4 ns after TAIL at tt
+* start of the delay line; seven inverters put TAP0 about 0.4 ns after TAIL at tt
 xgo_or READ WRITE GO_B VDD VSS hinread_nor2
 xgo1 GO_B GO1 VDD VSS hinread_inv
 xgo2 GO1 GO2 VDD VSS hinread_inv
@@ -88,14 +88,16 @@ xtail_inv TAIL_N TAIL_1 VDD VSS hinread_inv
 xtail_pre TAIL_1 TAIL_2 VDD VSS hinread_predrv
 xtail_drv TAIL_2 TAIL VDD VSS hinread_drv
 
-* PRE_B, taps 0 to 9
-xpre_gate READ TAP0 TAP9_B PRE_N VDD VSS hinread_nand3
+* PRE_B, taps 1 to 9. Held one stage past TAP0 so that the pair's common source, which falls
+* about 0.14 V as the tail turns on, has mostly settled before RBL floats; it couples to RBL
+* through M1's gate.
+xpre_gate READ TAP1 TAP9_B PRE_N VDD VSS hinread_nand3
 xpre_inv PRE_N PRE_1 VDD VSS hinread_inv
 xpre_pre PRE_1 PRE_2 VDD VSS hinread_predrv
 xpre_drv PRE_2 PRE_B VDD VSS hinread_drv
 
-* RDP, taps 0 to 7
-xrdp_gate READ TAP0 TAP7_B RDP_N VDD VSS hinread_nand3
+* RDP, taps 1 to 7, with PRE_B
+xrdp_gate READ TAP1 TAP7_B RDP_N VDD VSS hinread_nand3
 xrdp_inv RDP_N RDP_1 VDD VSS hinread_inv
 xrdp_pre RDP_1 RDP_2 VDD VSS hinread_predrv
 xrdp_drv RDP_2 RDP VDD VSS hinread_drv
@@ -105,7 +107,7 @@ xeq_gate READ TAP4 TAP10_B EQ_N VDD VSS hinread_nand3
 xeq_pre EQ_N EQ_1 VDD VSS hinread_predrv
 xeq_drv EQ_1 EQ VDD VSS hinread_drv
 
-* LAT, taps 5 to 11, placed at ff for 1.2 ns after RWL
+* LAT, taps 5 to 11, four stages after RWL
 xlat_gate READ TAP5 TAP11_B LAT_N VDD VSS hinread_nand3
 xlat_inv LAT_N LAT_1 VDD VSS hinread_inv
 xlat_pre LAT_1 LAT_2 VDD VSS hinread_predrv

@@ -1,26 +1,33 @@
 * hinread sense amplifier: NMOS pair with lvt mirror load, gated cascode tail, StrongARM latch
 .subckt hinread_senseamp INP INN TAIL EQ LAT VBN VBC OUTP OUTN VDD VSS
 
-* local inverters, logic size
-Xtail_inv_n tail_b TAIL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtail_inv_p tail_b TAIL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* local inverter for the equaliser's PMOS, logic size
 Xeq_inv_n eq_b EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xeq_inv_p eq_b EQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* tail source, 8x the bias diode for 40 uA, wide for a Vdsat near 0.1 V at ss
-Xtail_source source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cascode, short to keep the gate charge drawn from VBC at each read small
-Xtail_cascode common cascode_gate source VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Tail: source and cascode keep their gates on VBN and VBC at all times, and a foot switch under
+* the source gates the current. Switching the cascode gate instead dumped 16 gate charges from VBC
+* at every read, more than the bias branch restores at 20 MHz, and the tail starved at ss.
+* tail source, eight copies of the bias diode's 1 um by 0.5 um unit, about 32 uA. Equal widths keep
+* the ratio at every corner: a 4 um device over a 0.5 um diode gave 25 to 46 uA over the corners.
+* Gate area is kept at 4 um2 because the foot switch moves the source at every read, and the
+* channel charge that this takes from VBN, 16 times over, dipped VBN by 85 mV at ss with 8 um by 1 um.
+Xtail_source1 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source2 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source3 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source4 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source5 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source6 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source7 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_source8 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode, short for little gate charge on VBC
+Xtail_cascode common VBC source VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* foot switch, under 10 mV at the tail current; the bias diode has a foot of one eighth the width
+Xfoot foot TAIL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * About 1 uA stays on between reads, so the common source and the mirror sit near their operating
 * points and do not drag a released RBL down through M1 when TAIL rises. Off in SLEEP with VBN.
 Xkeep common VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* The tail is gated at the cascode gate, so no third device sits in series with the pair.
-* The pass PMOS is lvt because VBC is near 1.05 V at ss and sf, where a pfet_01v8 barely conducts.
-Xgate_n cascode_gate TAIL VBC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgate_p cascode_gate tail_b VBC VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgate_off cascode_gate tail_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, 5 um2 a device, sized on the measured offset sigma
 XM1 diode INP common VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -202,7 +202,8 @@ def macro_instance():
 
 
 def macro_saves():
-    nodes = ["clk", "vdd", "xmacro.lat", "xmacro.vref", "xmacro.wde", "xmacro.eq", "xmacro.tail", "xmacro.pre_b"]
+    nodes = ["clk", "vdd", "xmacro.lat", "xmacro.vref", "xmacro.wde", "xmacro.eq", "xmacro.tail", "xmacro.pre_b",
+             "xmacro.vbn", "xmacro.vbc"]
     nodes += [f"q{bit}" for bit in range(BITS)]
     nodes += [f"xmacro.xcol{bit}.rbl" for bit in range(BITS)]
     nodes += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]

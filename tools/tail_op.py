@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Operating point of the bias and one sense amplifier at each sign-off corner.
+
+Prints the sense amplifier's supply current with TAIL high and both inputs at VREF of code 3
+(its tail plus the keep-alive device), the bias block's supply current, and VBN and VBC. The
+resistors are the kit's nominal ones; the sign-off corners move them with ss and ff.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIBRARY = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Corners of the sign-off configuration: process, supply, temperature
+CORNERS = {
+    "tt": ("tt", 1.80, 25),
+    "ss": ("ss", 1.62, -20),
+    "ff": ("ff", 1.98, 85),
+    "sf": ("sf", 1.62, -20),
+    "fs": ("fs", 1.62, 85),
+}
+
+PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)"]
+
+
+def deck(corner):
+    """ngspice deck of the operating point at one corner."""
+    process, vdd, temp = CORNERS[corner]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    vref = vdd - 4 * vdd / 45  # code 3
+    return f"""* hinread bias and sense amplifier operating point, corner {corner}
+.lib {LIBRARY.format(pdk=pdk)} {process}
+.param mc_mm_switch=0
+.include {ROOT}/spice/hinread_bias.spice
+.include {ROOT}/spice/hinread_senseamp.spice
+.option num_threads=1
+.temp {temp}
+Vdd vdd 0 {vdd}
+Vsa vdd vdd_sa 0
+Vbias vdd vdd_bias 0
+Vsleep sleep 0 0
+xbias sleep vbn vbc vdd_bias 0 hinread_bias
+Vtail tail 0 {vdd}
+Veq eq 0 0
+Vlat lat 0 0
+Vinp inp 0 {vref:.4f}
+Vinn inn 0 {vref:.4f}
+xsa inp inn tail eq lat vbn vbc outp outn vdd_sa 0 hinread_senseamp
+.control
+op
+print {" ".join(PRINTED)}
+.endc
+.end
+"""
+
+
+def run(corner):
+    """Run one corner; return the printed values in the order of PRINTED."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / f"tail_op_{corner}.sp"
+        path.write_text(deck(corner))
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                                check=False, cwd=folder)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in PRINTED:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in PRINTED if name not in values]
+    if result.returncode != 0 or missing:
+        sys.exit(f"tail_op: corner {corner}: ngspice exit {result.returncode}, "
+                 f"missing {missing}\n{result.stderr[-2000:]}")
+    return [values[name] for name in PRINTED]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    args = parser.parse_args()
+    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V")
+    for corner in args.corners:
+        if corner not in CORNERS:
+            sys.exit(f"tail_op: unknown corner {corner}")
+        sense, bias, vbn, vbc = run(corner)
+        print(f"{corner:6s}  {sense * 1e6:12.1f}  {bias * 1e6:7.1f}  {vbn:5.3f}  {vbc:5.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -28,7 +28,27 @@ screens read margin on every column in production test.
 
 ## Results
 
-RESULTS_TABLE
+Figures from single-bench runs of `signoff sim signoff/hinread.toml BENCH --corner C` on the
+schematic with estimated wire loads, run name in brackets (runs of 2026-12-25, not committed). The
+column is not drawn yet, so no row is judged on extracted netlists. `signoff/pending` lists every
+row not met and every part not built.
+
+| Row | Limit | tt | Worst corner | Met |
+|---|---|---|---|---|
+| function_typical (read errors, checkerboard and inverse) | 0 bits at tt | 0 (fourth_macro_tt) | - | yes |
+| function (read errors) | 0 bits | 0 | 0 at every corner (fourth_macro_C) | yes |
+| read_access | at most 6 ns | 3.53 ns | 5.46 ns at ss (fourth_macro_ss) | yes |
+| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | 168.5 mV | 136.9 mV at sf (fourth_macro_sf) | yes |
+| write_time | at most 1.5 ns | 0.138 ns | 0.217 ns at ss (fourth_macro_ss) | yes |
+| offset_sigma | at most 6 mV, tt | 5.08 mV, 40 samples (fourth_offset_tt) | - | yes |
+| hold_snm | at least 300 mV | 644 mV, least of 30 samples (fourth_snm_tt) | 513 mV at sf (fourth_snm_sf) | yes |
+| power | at most 250 uW, tt | 205 uW (fourth_power_tt) | - | yes |
+| supply_step_function (project's row) | 0 bits | 0 (fourth_bounce_tt) | 0 at every corner (fourth_bounce_C) | yes |
+| supply_step_margin (project's row) | at least 80 mV | 159.9 mV | 107.4 mV at sf (fourth_bounce_sf) | yes |
+| standby_leakage (stretch) | at most 1 uA, ff | - | 17.6 uA at ff (fourth_leakage_ff) | no, pending |
+| offset_sigma_stretch (stretch) | at most 4 mV, tt | 5.08 mV (fourth_offset_tt) | - | no, pending |
+| column_area (stretch) | reported | not drawn | - | pending |
+| model_agreement, window_match, sequencer_* | - | not built | - | pending |
 
 ## How a read works
 
@@ -40,8 +60,10 @@ pair integrates RBL - VREF onto its output. LAT fires the StrongARM latch and th
 latch passes the decision to Q, where it stays until the next read. A write lowers WBL or WBLB
 through the write drivers (WDE) before the addressed WWL rises, and WWL falls before WDE does.
 
-Three details matter to a user of the macro:
+Four details matter to a user of the macro:
 
+- TAIL switches a foot device under each tail source; the tail's source and cascode gates stay on
+  the bias lines VBN and VBC, so a read does not charge and dump 16 gates from either line.
 - About 1 uA of tail current stays on in every sense amplifier between reads (16 uA in all), so
   that the pair's common source and mirror do not pull a released RBL down when TAIL rises. SLEEP
   turns it off with the rest of the bias.
@@ -50,6 +72,11 @@ Three details matter to a user of the macro:
   RBL does, and holds through a step inside the sense window, as the floating RBL does.
 - REF and SLEEP are not registered. After a change of REF or a fall of SLEEP, wait 1 us before the
   next access.
+
+![One read at tt](doc/read_tt.png)
+
+The plot is the first checkerboard read of word 0 at tt (macro bench, run fourth_macro_tt), drawn
+by `tools/plot_read.py` from the run's waveforms.
 
 ## On a fresh machine
 
@@ -75,8 +102,8 @@ pending list):
 |---|---|
 | spice/ | one subcircuit a file; `hinread.spice` is the top level, typed out by `tools/gen_top.py` |
 | bench/ | ngspice decks; the whole-macro decks are typed out by `tools/gen_benches.py` |
-| tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro and noise-margin measurements (`measure.py`, `snm.py`) |
+| tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro and noise-margin measurements (`measure.py`, `snm.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`) |
 | tables/ | tables written by `tools/gmid_tables.py` (`make tables`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing note, design review, design failures |
+| doc/ | sizing note, design review, design failures, the read plot |
 | tests/ | pytest suite; `cases/` holds inputs written for it |
