@@ -85,7 +85,9 @@ corner.
      - Settling after a REF change or SLEEP exit was never simulated.
      - minor
      - The settle bench steps REF 3 to 0 to 7 and drops SLEEP, and reads after a 1 us wait.
-     - ``bench/settle.sp`` (make settle). It has no row and runs outside CI.
+     - ``bench/settle.sp`` (make settle). It has no row. At tt every read after a wait was right
+       and VREF was within 10 mV of the ideal tap at LAT (run fourth_settle_tt); the other corners
+       were not run.
    * - R12
      - The sequencer's result pins could not show a gap, and REF was left at 7.
      - minor

@@ -104,3 +104,9 @@ With ``.tran 1n`` the step is limited by the truncation error alone, and the ben
 **Access time taken from bits that did not move.** The first measurement script timed every bit of
 the first read, including bits whose Q already held the right value, and reported the whole cycle
 as the access time. It now times only the bits whose Q must change.
+
+**Settle bench measurement stopped at the first wait.** The measurement looked for a clock edge in
+every cycle of the schedule, including the planned waits of the settle bench, in which the clock
+is held low, and stopped with "cycle 5: no clock edge" (settle bench at tt, run fourth_settle_tt).
+Planned waits are now passed over, and a test holds a schedule with waits to the same figures as
+one without.

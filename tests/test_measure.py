@@ -33,6 +33,8 @@ def synthetic(cycles, slow_last=False, stuck_bit=None):
     cells = {(bit, row): flat.copy() for bit in gen_benches.WATCHED_COLUMNS for row in range(16)}
     last = None
     for index, cycle in enumerate(cycles):
+        if cycle.kind == "wait":
+            continue  # no clock during a planned wait, as in the settle bench
         edge = schedule.clock_rise(index)
         clock += ramp(time, edge - 50e-12, edge + 50e-12, 0, VDD) - ramp(time, edge + 10e-9, edge + 10.1e-9, 0, VDD)
         if cycle.kind == "write":
@@ -92,6 +94,21 @@ def test_known_figures():
     assert min(figures["margin0_mv"]) == pytest.approx(206.0, abs=0.01)
     assert min(figures["vds_m1_mv"]) == pytest.approx(600.0, abs=0.01)
     assert min(figures["vds_source_mv"]) == pytest.approx(300.0, abs=0.01)
+
+
+def test_planned_wait_without_clock_is_passed_over():
+    plain = measure.macro_figures(*reversed(synthetic(CYCLES)))
+    waited = measure.macro_figures(*reversed(synthetic(CYCLES[:2] + [Cycle("wait")] * 3 + CYCLES[2:])))
+    assert waited["errors"] == plain["errors"] == 0
+    assert waited["access_ns"] == pytest.approx(plain["access_ns"], abs=2e-3)
+    assert len(waited["vref_error_mv"]) == 2
+
+
+def test_missing_clock_edge_outside_a_wait_fails():
+    schedule, signals = synthetic(CYCLES)
+    signals["v(clk)"] = signals["v(clk)"] * 0
+    with pytest.raises(measure.MeasureError, match="no clock edge"):
+        measure.macro_figures(signals, schedule)
 
 
 def test_worst_access_in_either_order():

@@ -91,6 +91,8 @@ def macro_figures(signals, schedule):
                "wde_after_wwl_ns": [], "pair_diff_mv": [], "vds_m1_mv": [], "vds_m2_mv": [],
                "vds_cascode_mv": [], "vds_source_mv": []}
     for index, cycle in enumerate(schedule.cycles):
+        if cycle.kind == "wait":
+            continue  # a planned wait has no clock edge
         start = schedule.clock_rise(index)
         stop = start + schedule.period
         vdd = sample(time, supply, start)
