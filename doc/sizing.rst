@@ -6,12 +6,12 @@ Sense amplifier
 
 Each column senses its read bitline (INP) against VREF (INN) with an NMOS pair (M1, M2) loaded by a
 pfet_01v8_lvt current mirror (M3 diode-connected on the M1 side, M4 on the output side). A cascoded
-tail sinks about 34 uA at tt while TAIL is high. The tail source and cascode keep their gates on VBN and VBC at
-all times, and a foot switch under the tail source, driven by TAIL, gates the current. The foot
-drops under 10 mV, and the bias diode has a copy of it at one eighth of its width. An
-equalising switch shorts the two pair outputs while EQ is high. When LAT rises a StrongARM latch,
-whose input devices are driven by the two pair outputs, resolves, and two inverters give OUTP and
-OUTN, both low at reset.
+tail sinks about 34 uA at tt while TAIL is high. The tail source and cascode keep their gates on
+VBN and VBC at all times, and a foot switch under the tail source, driven by TAIL, gates the
+current. The foot drops 5 to 8 mV over the corners (tools/tail_op.py), and the bias diode has a
+copy of it at one eighth of its width. An equalising switch shorts the two pair outputs while EQ is
+high. When LAT rises a StrongARM latch, whose input devices are driven by the two pair outputs,
+resolves, and two inverters give OUTP and OUTN, both low at reset.
 
 .. list-table:: Device sizes (um)
    :header-rows: 1
@@ -173,13 +173,13 @@ Bias
 ----
 
 Each bias line is a res_high_po resistor of 0.35 um by 230 um from VDD, through a PMOS switch that
-opens in SLEEP, into a diode-connected NMOS. VBN comes from a 1 um by 0.5 um diode, one unit of the
-eight that make a tail source, over an always-on copy of the foot switch at one eighth of its width, and VBC from a 0.5 um
-by 6 um diode, whose larger VGS leaves the tail source about 0.25 V of VDS. Both lines are pulled to
-VSS in SLEEP and decoupled by nfet_01v8 capacitors of 10 um by 6 um, six on VBN and two on VBC. VBN
-carries more because every read moves the channel charge of 16 tail sources, and because VBN sits
-close to the threshold, where a MOS capacitor gives well under its full 0.5 pF. There is no start-up
-circuit because nothing is self-biased.
+opens in SLEEP, into a diode-connected NMOS. VBN comes from a 1 um by 0.5 um diode, one unit of
+the eight that make a tail source, over an always-on copy of the foot switch at one eighth of its
+width, and VBC from a 0.5 um by 6 um diode, whose larger VGS leaves the tail source about 0.25 V of
+VDS. Both lines are pulled to VSS in SLEEP and decoupled by nfet_01v8 capacitors of 10 um by 6 um,
+six on VBN and two on VBC. VBN carries more because every read moves the channel charge of 16 tail
+sources, and because VBN sits close to the threshold, where a MOS capacitor gives well under its
+full 0.5 pF. There is no start-up circuit because nothing is self-biased.
 
 .. list-table:: Sense amplifier supply current (tail and keep-alive) and bias supply current,
    operating point, TAIL high, both inputs at VREF of code 3 (tools/tail_op.py, run on 2026-12-25)

@@ -2,8 +2,9 @@
 """Operating point of the bias and one sense amplifier at each sign-off corner.
 
 Prints the sense amplifier's supply current with TAIL high and both inputs at VREF of code 3
-(its tail plus the keep-alive device), the bias block's supply current, and VBN and VBC. The
-resistors are the kit's nominal ones; the sign-off corners move them with ss and ff.
+(its tail plus the keep-alive device), the bias block's supply current, VBN, VBC and the drop
+across the foot switch. The resistors are the kit's nominal ones; the sign-off corners move them
+with ss and ff.
 """
 
 import argparse
@@ -26,7 +27,7 @@ CORNERS = {
     "fs": ("fs", 1.62, 85),
 }
 
-PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)"]
+PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)", "v(xsa.foot)"]
 
 
 def deck(corner):
@@ -83,12 +84,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     args = parser.parse_args()
-    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V")
+    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V  foot_mV")
     for corner in args.corners:
         if corner not in CORNERS:
             sys.exit(f"tail_op: unknown corner {corner}")
-        sense, bias, vbn, vbc = run(corner)
-        print(f"{corner:6s}  {sense * 1e6:12.1f}  {bias * 1e6:7.1f}  {vbn:5.3f}  {vbc:5.3f}")
+        sense, bias, vbn, vbc, foot = run(corner)
+        print(f"{corner:6s}  {sense * 1e6:12.1f}  {bias * 1e6:7.1f}  {vbn:5.3f}  {vbc:5.3f}  {foot * 1e3:7.1f}")
 
 
 if __name__ == "__main__":
