@@ -103,9 +103,11 @@ tools/offset_budget.py from these figures:
    * - total
      - 5.02
 
-The offset testbench gives 5.31 mV sigma over the 40 fixed-seed samples of the offset row at tt
-(``signoff sim signoff/hinread.toml offset --corner tt --samples 40``, with the keep-alive device
-in place), against the specification's limit of 6 mV. A mirror of twice the area (20/0.5) was
+The budget was worked at the operating point of the first tail, gated at the cascode gate; the
+foot-switched tail of eight units runs about 17 uA a side at tt, and the budget has not been
+reworked for it. The offset testbench gives 5.08 mV sigma over the 40 fixed-seed samples of the
+offset row at tt with the present tail (``signoff sim signoff/hinread.toml offset --corner tt``,
+run fourth_offset_tt; 5.31 mV with the first tail), against the specification's limit of 6 mV. A mirror of twice the area (20/0.5) was
 tried and gave 6.47 mV over 16 samples, because its larger node halves the pair's integrating gain
 and so doubles the latch's share. The stretch row of 4 mV is not met. The mean trip point is 22 mV
 below VREF, because the ramped bitline has fallen further by the time the pair's output has caught
@@ -167,7 +169,9 @@ the signal goes into triode at code 0, which keeps the decision right.
      - 103
      - 153
 
-These runs used the PDK's corner sections with their nominal resistors.
+These runs used the PDK's corner sections with their nominal resistors, and the first tail, gated
+at the cascode gate; they were not repeated for the foot-switched tail. The macro bench prints the
+least VDS in the sense window at every corner (``vds_m1_mv`` and the others) for the present tail.
 
 Bias
 ----
