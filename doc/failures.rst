@@ -48,12 +48,17 @@ times, and a foot switch under the tail source, driven by TAIL, gates the curren
 read moved the source of 16 large devices and took their channel charge from VBN, which dipped about
 85 mV at ss (run third_foot_ss). The tail source is now eight 1 um by 0.5 um units (4 um2 of gate
 in all), the bias diode has a matching foot, and VBN has six 0.5 pF MOS capacitors instead of two.
+Over the reads of the macro bench VBN then spanned 36 mV at ss and 41 mV at tt, and VBC 37 mV
+(runs fourth_macro_ss and fourth_macro_tt, from 300 ns on).
 
 **Stored 1 pulled down after release.** With the foot switch in, the checkerboard reads at ss were
 steady (99 to 120 mV), but the all-ones word read with a stored-1 margin of 77.5 mV (run
 third_foot_ss): every RBL drooped 45 to 66 mV after PRE_B released it, following the common source
 as it fell about 0.14 V when the tail turned on. PRE_B and RDP now start one delay stage later
-(TAP1), when the common source has mostly settled.
+(TAP1), when the common source has mostly settled. With this and the tail of units below, the
+least stored-1 margin of the macro bench is 168.5 mV at tt and 136.9 mV at sf, its worst corner
+(runs fourth_macro_tt and fourth_macro_sf); the later release costs about 0.15 ns of access time at
+ss (5.46 ns, run fourth_macro_ss).
 
 **Tail ratio moved with the corner.** A 4 um by 0.5 um tail source over a 0.5 um by 0.5 um bias
 diode gave 25 to 46 uA over the five processes at 1.8 V in a scratch operating point, against 34 uA
