@@ -57,8 +57,8 @@ third_foot_ss): every RBL drooped 45 to 66 mV after PRE_B released it, following
 as it fell about 0.14 V when the tail turned on. PRE_B and RDP now start one delay stage later
 (TAP1), when the common source has mostly settled. With this and the tail of units below, the
 least stored-1 margin of the macro bench is 168.5 mV at tt and 136.9 mV at sf, its worst corner
-(runs fourth_macro_tt and fourth_macro_sf); the later release costs about 0.15 ns of access time at
-ss (5.46 ns, run fourth_macro_ss).
+(runs fourth_macro_tt and fourth_macro_sf). Access time at ss went from 5.30 ns to 5.46 ns over
+these changes together (runs second_macro_ss and fourth_macro_ss).
 
 **Tail ratio moved with the corner.** A 4 um by 0.5 um tail source over a 0.5 um by 0.5 um bias
 diode gave 25 to 46 uA over the five processes at 1.8 V in a scratch operating point, against 34 uA
