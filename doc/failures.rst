@@ -30,7 +30,8 @@ alone. The mirror went to 5 um2 (10/0.5) and the pair to 10/0.5 to win the offse
 **Asymmetric latch kickback.** The pair's output node had far less capacitance than the diode node,
 so the latch kickback moved it about three times as far and shifted the trip point by about +90 mV
 (offset bench). A dummy lvt gate of the mirror's size on the output node makes the kickback common
-mode. The mean trip point is now -22 mV at tt.
+mode. The mean trip point was then -22 mV at tt, and is -25 mV with the present tail (40 samples,
+run fourth_offset_tt).
 
 **Tail collapse at ss.** A pfet_01v8 pass device barely conducts VBC (about 1.06 V) at ss and
 -20 C, and the nfet half of the gate is off there, so the tail fell to 12 to 17 uA. The pass PMOS

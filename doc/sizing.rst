@@ -6,12 +6,13 @@ Sense amplifier
 
 Each column senses its read bitline (INP) against VREF (INN) with an NMOS pair (M1, M2) loaded by a
 pfet_01v8_lvt current mirror (M3 diode-connected on the M1 side, M4 on the output side). A cascoded
-tail sinks about 34 uA at tt while TAIL is high. The tail source and cascode keep their gates on
-VBN and VBC at all times, and a foot switch under the tail source, driven by TAIL, gates the
-current. The foot drops 5 to 8 mV over the corners (tools/tail_op.py), and the bias diode has a
-copy of it at one eighth of its width. An equalising switch shorts the two pair outputs while EQ is
-high. When LAT rises a StrongARM latch, whose input devices are driven by the two pair outputs,
-resolves, and two inverters give OUTP and OUTN, both low at reset.
+tail sinks about 34 uA at tt while TAIL is high. The tail source and cascode keep their gates on VBN
+and VBC at all times, and a foot switch under the tail source, driven by TAIL, gates the current.
+The foot drops 5 to 8 mV over the corners, and the bias diode sits on a copy of it at one eighth of
+its width, which drops 6.5 to 10 mV (tools/tail_op.py, run on 2026-12-25). An equalising switch
+shorts the two pair outputs while EQ is high. When LAT rises a StrongARM latch, whose input devices
+are driven by the two pair outputs, resolves, and two inverters give OUTP and OUTN, both low at
+reset.
 
 .. list-table:: Device sizes (um)
    :header-rows: 1
@@ -106,12 +107,13 @@ tools/offset_budget.py from these figures:
 The budget was worked at the operating point of the first tail, gated at the cascode gate; the
 foot-switched tail of eight units runs about 17 uA a side at tt, and the budget has not been
 reworked for it. The offset testbench gives 5.08 mV sigma over the 40 fixed-seed samples of the
-offset row at tt with the present tail (``signoff sim signoff/hinread.toml offset --corner tt``,
-run fourth_offset_tt; 5.31 mV with the first tail), against the specification's limit of 6 mV. A mirror of twice the area (20/0.5) was
-tried and gave 6.47 mV over 16 samples, because its larger node halves the pair's integrating gain
-and so doubles the latch's share. The stretch row of 4 mV is not met. The mean trip point is 22 mV
-below VREF, because the ramped bitline has fallen further by the time the pair's output has caught
-up. This shift favours a stored 1 and costs a stored 0 the same amount of margin.
+offset row at tt with the present tail (``signoff sim signoff/hinread.toml offset --corner tt``, run
+fourth_offset_tt; 5.31 mV with the first tail), against the specification's limit of 6 mV. A mirror
+of twice the area (20/0.5) was tried and gave 6.47 mV over 16 samples, because its larger node
+halves the pair's integrating gain and so doubles the latch's share. The stretch row of 4 mV is not
+met. The mean trip point is 25 mV below VREF (mean of the 40 samples of run fourth_offset_tt),
+because the ramped bitline has fallen further by the time the pair's output has caught up. This shift favours a stored 1 and costs a stored 0 the same
+amount of margin.
 
 Headroom
 ~~~~~~~~
@@ -209,10 +211,11 @@ full 0.5 pF. There is no start-up circuit because nothing is self-biased.
      - 5.6
 
 These were run with the PDK's nominal resistors. Under the sign-off corners the resistors move with
-ss and ff, and the tail current moves with them. The tail follows the bias branch, which follows
-VDD less VBN over the resistor. An earlier tail of one 4 um by 0.5 um device over a 0.5 um by 0.5 um
-diode, at the same nominal current, gave 25 to 46 uA over the corners at 1.8 V (a scratch operating
-point), because narrow and wide devices shift their thresholds differently with the corner.
+ss and ff, and the tail current moves with them. The tail follows the bias branch, which follows VDD
+less VBN over the resistor. An earlier tail of one 4 um by 0.5 um device over a 0.5 um by 0.5 um
+diode, at the same nominal current, gave 25 to 46 uA over the five processes at 1.8 V (a scratch
+operating point of the bias and one sense amplifier, not kept), because narrow and wide devices
+shift their thresholds differently with the corner.
 
 Ladder
 ------
@@ -257,4 +260,8 @@ The ladder settling and the headroom table were run at the corners named above o
 decks, before the keep-alive device was added. The offset testbench was run at tt only, as its row
 asks. The VREF dip from 16 pairs turning on together is seen only through the macro bench's
 ``vref_error_mv``. The bias lines VBN and VBC are saved by the macro bench but have no printed
-figure; the tail's state shows in ``vds_cascode_mv`` and ``vds_source_mv``. The latch resolution at ff was not simulated on its own.
+figure; their span over the reads was read from the waveforms of runs fourth_macro_tt and
+fourth_macro_ss (Design failures, "VBN dip from the foot switch"), and the tail's state shows in
+``vds_cascode_mv`` and ``vds_source_mv``. The latch resolution at ff was not simulated on its own.
+Figures above that name no run (mirror settling, latch kickback, the ladder table and its settling)
+come from scratch decks of the first cut, which were not kept.

@@ -1,4 +1,4 @@
-* hinread sense amplifier: NMOS pair with lvt mirror load, gated cascode tail, StrongARM latch
+* hinread sense amplifier: NMOS pair, lvt mirror load, foot-switched cascode tail, StrongARM latch
 .subckt hinread_senseamp INP INN TAIL EQ LAT VBN VBC OUTP OUTN VDD VSS
 
 * local inverter for the equaliser's PMOS, logic size
@@ -8,10 +8,12 @@ Xeq_inv_p eq_b EQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2
 * Tail: source and cascode keep their gates on VBN and VBC at all times, and a foot switch under
 * the source gates the current. Switching the cascode gate instead dumped 16 gate charges from VBC
 * at every read, more than the bias branch restores at 20 MHz, and the tail starved at ss.
-* tail source, eight copies of the bias diode's 1 um by 0.5 um unit, about 32 uA. Equal widths keep
-* the ratio at every corner: a 4 um device over a 0.5 um diode gave 25 to 46 uA over the corners.
+* tail source, eight copies of the bias diode's 1 um by 0.5 um unit, about 34 uA at tt and 28 to
+* 41 uA over the corners (tools/tail_op.py). Equal widths keep the ratio: a 4 um device over a
+* 0.5 um diode gave 25 to 46 uA over the five processes at 1.8 V.
 * Gate area is kept at 4 um2 because the foot switch moves the source at every read, and the
-* channel charge that this takes from VBN, 16 times over, dipped VBN by 85 mV at ss with 8 um by 1 um.
+* channel charge that this takes from VBN, 16 times over, dipped VBN by 85 mV at ss with 8 um by
+* 1 um.
 Xtail_source1 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail_source2 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail_source3 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,9 +22,10 @@ Xtail_source5 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0
 Xtail_source6 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail_source7 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail_source8 source VBN foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode, short for little gate charge on VBC
+* cascode, minimum length for a small Vdsat at the tail current; its gate stays on VBC
 Xtail_cascode common VBC source VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* foot switch, under 10 mV at the tail current; the bias diode has a foot of one eighth the width
+* foot switch, 5 to 8 mV at the tail current (tools/tail_op.py); the bias diode has a foot of one
+* eighth the width
 Xfoot foot TAIL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * About 1 uA stays on between reads, so the common source and the mirror sit near their operating

@@ -3,8 +3,8 @@
 
 Prints the sense amplifier's supply current with TAIL high and both inputs at VREF of code 3
 (its tail plus the keep-alive device), the bias block's supply current, VBN, VBC and the drop
-across the foot switch. The resistors are the kit's nominal ones; the sign-off corners move them
-with ss and ff.
+across the foot switch and across its copy in the bias. The resistors are the kit's nominal ones;
+the sign-off corners move them with ss and ff.
 """
 
 import argparse
@@ -15,19 +15,11 @@ import subprocess
 import sys
 import tempfile
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIBRARY = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-# Corners of the sign-off configuration: process, supply, temperature
-CORNERS = {
-    "tt": ("tt", 1.80, 25),
-    "ss": ("ss", 1.62, -20),
-    "ff": ("ff", 1.98, 85),
-    "sf": ("sf", 1.62, -20),
-    "fs": ("fs", 1.62, 85),
-}
+from gmid_tables import CORNERS, LIBRARY, ROOT  # noqa: E402
 
-PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)", "v(xsa.foot)"]
+PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)", "v(xsa.foot)", "v(xbias.foot_n)"]
 
 
 def deck(corner):
@@ -84,12 +76,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     args = parser.parse_args()
-    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V  foot_mV")
+    unknown = [corner for corner in args.corners if corner not in CORNERS]
+    if unknown:
+        sys.exit(f"tail_op: unknown corner {', '.join(unknown)}")
+    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V  foot_mV  bias_foot_mV")
     for corner in args.corners:
-        if corner not in CORNERS:
-            sys.exit(f"tail_op: unknown corner {corner}")
-        sense, bias, vbn, vbc, foot = run(corner)
-        print(f"{corner:6s}  {sense * 1e6:12.1f}  {bias * 1e6:7.1f}  {vbn:5.3f}  {vbc:5.3f}  {foot * 1e3:7.1f}")
+        sense, bias, vbn, vbc, foot, bias_foot = run(corner)
+        print(f"{corner:6s}  {sense * 1e6:12.1f}  {bias * 1e6:7.1f}  {vbn:5.3f}  {vbc:5.3f}  {foot * 1e3:7.1f}"
+              f"  {bias_foot * 1e3:12.1f}")
 
 
 if __name__ == "__main__":
