@@ -49,7 +49,8 @@ reset.
    * - keep-alive
      - nfet_01v8
      - 0.5 / 2.5
-     - about 1 uA between reads, so the common source and the mirror rest near their operating points
+     - 0.9 to 1.35 uA between reads over the corners (tools/tail_op.py), so the common source and
+       the mirror rest near their operating points
    * - latch inputs
      - nfet_01v8
      - 2 / 1

@@ -3,8 +3,9 @@
 
 Prints the sense amplifier's supply current with TAIL high and both inputs at VREF of code 3
 (its tail plus the keep-alive device), the bias block's supply current, VBN, VBC and the drop
-across the foot switch and across its copy in the bias. The resistors are the kit's nominal ones;
-the sign-off corners move them with ss and ff.
+across the foot switch and across its copy in the bias, then the sense amplifier's current with
+TAIL low (the keep-alive device alone). The resistors are the kit's nominal ones; the sign-off
+corners move them with ss and ff.
 """
 
 import argparse
@@ -19,7 +20,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from gmid_tables import CORNERS, LIBRARY, ROOT  # noqa: E402
 
-PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)", "v(xsa.foot)", "v(xbias.foot_n)"]
+PRINTED = ["i(vsa)", "i(vbias)", "v(vbn)", "v(vbc)", "v(xsa.foot)", "v(xbias.foot_n)", "keep_alive"]
 
 
 def deck(corner):
@@ -47,7 +48,11 @@ Vinn inn 0 {vref:.4f}
 xsa inp inn tail eq lat vbn vbc outp outn vdd_sa 0 hinread_senseamp
 .control
 op
-print {" ".join(PRINTED)}
+print {" ".join(PRINTED[:-1])}
+alter vtail dc=0
+op
+let keep_alive = i(vsa)
+print keep_alive
 .endc
 .end
 """
@@ -79,11 +84,11 @@ def main():
     unknown = [corner for corner in args.corners if corner not in CORNERS]
     if unknown:
         sys.exit(f"tail_op: unknown corner {', '.join(unknown)}")
-    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V  foot_mV  bias_foot_mV")
+    print("corner  sense_amp_uA  bias_uA  VBN_V  VBC_V  foot_mV  bias_foot_mV  keep_alive_uA")
     for corner in args.corners:
-        sense, bias, vbn, vbc, foot, bias_foot = run(corner)
+        sense, bias, vbn, vbc, foot, bias_foot, keep = run(corner)
         print(f"{corner:6s}  {sense * 1e6:12.1f}  {bias * 1e6:7.1f}  {vbn:5.3f}  {vbc:5.3f}  {foot * 1e3:7.1f}"
-              f"  {bias_foot * 1e3:12.1f}")
+              f"  {bias_foot * 1e3:12.1f}  {keep * 1e6:13.2f}")
 
 
 if __name__ == "__main__":
