@@ -65,9 +65,8 @@ Four details matter to a user of the macro:
 - TAIL switches a foot device under each tail source; the tail's source and cascode gates stay on
   the bias lines VBN and VBC, so a read does not charge and dump 16 gates from either line.
 - About 1 uA of tail current stays on in every sense amplifier between reads (1.05 uA at tt from
-  `tools/tail_op.py`, 16 uA in all), so
-  that the pair's common source and mirror do not pull a released RBL down when TAIL rises. SLEEP
-  turns it off with the rest of the bias.
+  `tools/tail_op.py`, 16 uA in all), so that the pair's common source and mirror do not pull a
+  released RBL down when TAIL rises. SLEEP turns it off with the rest of the bias.
 - VREF is decoupled to a plate that follows VDD while PRE_B is low and floats on a capacitor to VSS
   while sensing. VREF therefore tracks a supply step that arrives before a read, as the precharged
   RBL does, and holds through a step inside the sense window, as the floating RBL does.
