@@ -64,6 +64,15 @@ def macro_schedule():
     return Schedule("macro", 20e-9, tuple(cycles), 11e-9)
 
 
+def timing_schedule():
+    """A short read test: one word of each pattern written and read back, for timing and design runs."""
+    words = (0x5555, 0xAAAA, 0x0000, ALL_ONES)
+    cycles = [Cycle("idle")] * 2
+    cycles += [Cycle("write", word, data) for word, data in enumerate(words)]
+    cycles += [Cycle("read", word, data) for word, data in enumerate(words)]
+    return Schedule("timing", 20e-9, tuple(cycles), 11e-9)
+
+
 def bounce_schedule():
     """Reads with supply steps 5 ns before the clock edge and inside the sense window."""
     cycles = [Cycle("idle")] * 2 + [Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA)]
@@ -203,7 +212,8 @@ def macro_instance():
 
 def macro_saves():
     nodes = ["clk", "vdd", "xmacro.lat", "xmacro.vref", "xmacro.wde", "xmacro.eq", "xmacro.tail", "xmacro.pre_b",
-             "xmacro.vbn", "xmacro.vbc"]
+             "xmacro.vbn", "xmacro.vbc", "xmacro.rdp", "xmacro.xctrl.clock", "xmacro.xctrl.read", "xmacro.sp0",
+             "xmacro.sn0"]
     nodes += [f"q{bit}" for bit in range(BITS)]
     nodes += [f"xmacro.xcol{bit}.rbl" for bit in range(BITS)]
     nodes += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]
@@ -265,6 +275,7 @@ def decks():
     return {
         "macro.sp": macro_deck(macro_schedule(), "hinread whole macro: checkerboard and inverse"),
         "bounce.sp": macro_deck(bounce_schedule(), "hinread supply steps before and during sensing"),
+        "timing.sp": macro_deck(timing_schedule(), "hinread short read test: edge times of one read of each pattern"),
         "settle.sp": macro_deck(settle_schedule(), "hinread reference settling after REF steps and SLEEP"),
         "power.sp": power_deck(),
         "leakage.sp": leakage_deck(),

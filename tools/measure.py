@@ -87,7 +87,7 @@ def macro_figures(signals, schedule):
     latch = vector(signals, "xmacro.lat")
     reference = vector(signals, "xmacro.vref")
     enable = vector(signals, "xmacro.wde")
-    figures = {"vref_error_mv": [], "errors": 0, "access_ns": [], "margin1_mv": [], "margin0_mv": [], "write_ns": [],
+    figures = {"vref_error_mv": [], "errors": 0, "eq_diff_mv": [], "access_ns": [], "margin1_mv": [], "margin0_mv": [], "write_ns": [],
                "wde_after_wwl_ns": [], "pair_diff_mv": [], "vds_m1_mv": [], "vds_m2_mv": [],
                "vds_cascode_mv": [], "vds_source_mv": []}
     for index, cycle in enumerate(schedule.cycles):
@@ -136,6 +136,11 @@ def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
     if opened is None:
         raise MeasureError(f"read of word {cycle.address} at {edge * 1e9:.2f} ns: RWL never rose")
     window = (time >= opened) & (time <= strobe)
+    # EQ is still fully on at 90 % of its fall, so the pair outputs then show what the switch leaves
+    equaliser = vector(signals, "xmacro.eq")
+    released = crossing(time, equaliser, 0.9 * vdd, opened, strobe, False)
+    if released is None:
+        raise MeasureError(f"read of word {cycle.address} at {edge * 1e9:.2f} ns: EQ did not fall before LAT")
     nets = gen_benches.SENSE_NETS
     for bit in gen_benches.PROBED_COLUMNS:
         expected = (cycle.data >> bit) & 1
@@ -143,6 +148,7 @@ def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
         out1, out2 = vector(signals, prefix + nets["out1"]), vector(signals, prefix + nets["out2"])
         source, tail = vector(signals, prefix + nets["source"]), vector(signals, prefix + nets["tail"])
         difference = sample(time, out2, strobe) - sample(time, out1, strobe)
+        figures["eq_diff_mv"].append(abs(sample(time, out2, released) - sample(time, out1, released)) * 1e3)
         figures["pair_diff_mv"].append((difference if expected else -difference) * 1e3)
         figures["vds_m1_mv"].append(float(numpy.min(out1[window] - source[window])) * 1e3)
         figures["vds_m2_mv"].append(float(numpy.min(out2[window] - source[window])) * 1e3)
@@ -172,7 +178,7 @@ def _write(signals, cycle, edge, stop, vdd, enable, figures):
 
 def report(figures):
     """Lines 'name = number'; the worst case where the row takes a worst."""
-    worst = {"access_ns": max, "write_ns": max, "wde_after_wwl_ns": min, "pair_diff_mv": min,
+    worst = {"access_ns": max, "write_ns": max, "wde_after_wwl_ns": min, "pair_diff_mv": min, "eq_diff_mv": max,
              "vds_m1_mv": min, "vds_m2_mv": min, "vds_cascode_mv": min, "vds_source_mv": min,
              "margin1_mv": min, "margin0_mv": min}
     lines = [f"errors = {figures['errors']}"]
@@ -182,6 +188,7 @@ def report(figures):
         lines.append(f"{name} = {pick(figures[name]):.4f}")
     lines += [f"margin_mv = {min(figures['margin1_mv']):.4f}", f"margin_mv = {min(figures['margin0_mv']):.4f}"]
     lines += [f"vref_error_mv = {max(figures['vref_error_mv'], key=abs):.4f}"]
+    lines += [f"vref_droop_mv = {-min(figures['vref_error_mv']):.4f}"]
     return lines
 
 
@@ -197,7 +204,7 @@ def settle_report(figures, schedule):
 
 
 SCHEDULES = {"macro": gen_benches.macro_schedule, "bounce": gen_benches.bounce_schedule,
-             "settle": gen_benches.settle_schedule}
+             "settle": gen_benches.settle_schedule, "timing": gen_benches.timing_schedule}
 
 
 def main(argv=None):
