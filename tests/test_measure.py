@@ -20,13 +20,14 @@ def ramp(time, start, stop, low, high):
     return numpy.clip(low + (high - low) * (time - start) / (stop - start), min(low, high), max(low, high))
 
 
-def synthetic(cycles, slow_last=False, stuck_bit=None):
+def synthetic(cycles, slow_last=False, stuck_bit=None, equalised_difference=0.0):
     """Waveforms of a macro that behaves exactly as the figures below say."""
     schedule = Schedule("test", 20e-9, tuple(cycles), 10e-9)
     time = numpy.arange(0, schedule.stop + 1e-12, STEP)
     flat = numpy.zeros_like(time)
     signals = {"time": time, "v(vdd)": flat + VDD, "v(xmacro.vref)": flat + 1.656}
-    clock, latch, enable = flat.copy(), flat.copy(), flat.copy()
+    clock, latch, enable, equaliser = flat.copy(), flat.copy(), flat.copy(), flat + VDD
+    residual = flat.copy()
     wordlines = {f"v(xmacro.{kind}wl{row})": flat.copy() for kind in "rw" for row in range(16)}
     outputs = {bit: flat.copy() for bit in range(16)}
     bitlines = {bit: flat + VDD for bit in range(16)}
@@ -51,6 +52,9 @@ def synthetic(cycles, slow_last=False, stuck_bit=None):
                         ramp(time, edge + 1e-9, edge + 1.5e-9, VDD * old, VDD * new))
         if cycle.kind == "read":
             latch += ramp(time, edge + 2.45e-9, edge + 2.55e-9, 0, VDD) - ramp(time, edge + 5e-9, edge + 5.1e-9, 0, VDD)
+            equaliser -= ramp(time, edge + 1.9e-9, edge + 2.0e-9, 0, VDD) - ramp(time, edge + 5.2e-9, edge + 5.3e-9, 0, VDD)
+            # left by the equaliser while it is on, gone once the pair integrates
+            residual = numpy.where((time > edge + 1e-9) & (time < edge + 1.95e-9), equalised_difference, residual)
             wordlines[f"v(xmacro.rwl{cycle.address})"] += ramp(time, edge + 0.95e-9, edge + 1.05e-9, 0, VDD) - ramp(time, edge + 4e-9, edge + 4.1e-9, 0, VDD)
             begin, end = (edge + 3.5e-9, edge + 4e-9) if slow_last and index == len(cycles) - 1 else (edge + 3e-9, edge + 3.5e-9)
             for bit in range(16):
@@ -63,6 +67,7 @@ def synthetic(cycles, slow_last=False, stuck_bit=None):
                 bitlines[bit] = numpy.where((time > edge + 1e-9) & (time < edge + 4e-9) & (not new), low, bitlines[bit])
             last = cycle.data
     signals["v(clk)"], signals["v(xmacro.lat)"], signals["v(xmacro.wde)"] = clock, latch, enable
+    signals["v(xmacro.eq)"] = equaliser
     signals |= wordlines
     signals |= {f"v(q{bit})": outputs[bit] for bit in range(16)}
     signals |= {f"v(xmacro.xcol{bit}.rbl)": bitlines[bit] for bit in range(16)}
@@ -71,7 +76,7 @@ def synthetic(cycles, slow_last=False, stuck_bit=None):
     for bit in gen_benches.PROBED_COLUMNS:
         prefix = f"v(xmacro.xcol{bit}.xsa."
         signals[prefix + nets["out1"] + ")"] = flat + 1.2
-        signals[prefix + nets["out2"] + ")"] = flat + 1.2
+        signals[prefix + nets["out2"] + ")"] = flat + 1.2 + residual
         signals[prefix + nets["source"] + ")"] = flat + 0.6
         signals[prefix + nets["tail"] + ")"] = flat + 0.3
     return schedule, signals
@@ -195,3 +200,28 @@ def test_crossing_direction_and_window():
     assert measure.crossing(time, values, 2.5, 0, 10, True) == pytest.approx(2.5)
     assert measure.crossing(time, values, 2.5, 0, 10, False) == pytest.approx(7.5)
     assert measure.crossing(time, values, 2.5, 3, 6, True) is None
+
+
+def test_equaliser_residual_is_taken_while_eq_is_on():
+    schedule, signals = synthetic(CYCLES, equalised_difference=0.05)
+    figures = measure.macro_figures(signals, schedule)
+    # EQ passes 90 % at 1.91 ns after the edge, inside the 50 mV window
+    assert max(figures["eq_diff_mv"]) == pytest.approx(50.0, abs=0.01)
+    assert measure.macro_figures(*reversed(synthetic(CYCLES)))["eq_diff_mv"] == [0.0, 0.0, 0.0, 0.0]
+
+
+def test_equaliser_that_never_falls_fails():
+    schedule, signals = synthetic(CYCLES)
+    signals["v(xmacro.eq)"] = signals["v(xmacro.eq)"] * 0 + VDD
+    with pytest.raises(measure.MeasureError, match="EQ did not fall"):
+        measure.macro_figures(signals, schedule)
+
+
+def test_vref_droop_is_the_largest_fall_below_the_tap():
+    schedule, signals = synthetic(CYCLES)
+    # tap of code 3 at 1.8 V is 1.64 V; 20 mV below it in the second read only
+    lowered = numpy.where(signals["time"] > schedule.clock_rise(2), 1.62, 1.656)
+    signals["v(xmacro.vref)"] = lowered
+    lines = measure.report(measure.macro_figures(signals, schedule))
+    assert "vref_droop_mv = 20.0000" in lines
+    assert "vref_error_mv = -20.0000" in lines
