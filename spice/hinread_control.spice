@@ -102,13 +102,14 @@ xrdp_inv RDP_N RDP_1 VDD VSS hinread_inv
 xrdp_pre RDP_1 RDP_2 VDD VSS hinread_predrv
 xrdp_drv RDP_2 RDP VDD VSS hinread_drv
 
-* EQ low, taps 4 to 10
-xeq_gate READ TAP4 TAP10_B EQ_N VDD VSS hinread_nand3
+* EQ low, taps 2 to 10. A stored 0 is 80 mV below VREF 0.2 ns after RWL at ss, so EQ is
+* released one stage after RDP and LAT one stage later.
+xeq_gate READ TAP2 TAP10_B EQ_N VDD VSS hinread_nand3
 xeq_pre EQ_N EQ_1 VDD VSS hinread_predrv
 xeq_drv EQ_1 EQ VDD VSS hinread_drv
 
-* LAT, taps 5 to 11, four stages after RWL
-xlat_gate READ TAP5 TAP11_B LAT_N VDD VSS hinread_nand3
+* LAT, taps 3 to 11, two stages after RDP
+xlat_gate READ TAP3 TAP11_B LAT_N VDD VSS hinread_nand3
 xlat_inv LAT_N LAT_1 VDD VSS hinread_inv
 xlat_pre LAT_1 LAT_2 VDD VSS hinread_predrv
 xlat_drv LAT_2 LAT VDD VSS hinread_drv

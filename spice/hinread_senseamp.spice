@@ -1,9 +1,9 @@
 * hinread sense amplifier: NMOS pair, lvt mirror load, foot-switched cascode tail, StrongARM latch
 .subckt hinread_senseamp INP INN TAIL EQ LAT VBN VBC OUTP OUTN VDD VSS
 
-* local inverter for the equaliser's PMOS, logic size
-Xeq_inv_n eq_b EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xeq_inv_p eq_b EQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* local inverter for the equaliser's PMOS, twice logic size for the 8 um lvt gate
+Xeq_inv_n eq_b EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xeq_inv_p eq_b EQ VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Tail: source and cascode keep their gates on VBN and VBC at all times, and a foot switch under
 * the source gates the current. Switching the cascode gate instead dumped 16 gate charges from VBC
@@ -44,9 +44,12 @@ XM4 out diode VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20
 * Without it the kickback alone moved the trip point by about +90 mV.
 Xbalance VDD out VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* equaliser, a few kohm so the fully steered pair leaves little imbalance
-Xeq_n diode EQ out VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xeq_p diode eq_b out VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Equaliser. The outputs sit near 1 V, where a pfet_01v8 at sf and -20 C is barely on and the
+* NMOS has about 0.6 V of drive, so the PMOS side is lvt. It must carry half the tail current
+* while the precharged RBL steers the pair fully, leaving under 30 mV at every corner.
+Xeq_n diode EQ out VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xeq_p1 diode eq_b out VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xeq_p2 diode eq_b out VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch clock, logic size
 Xlat_clock latch_tail LAT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

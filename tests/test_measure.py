@@ -54,7 +54,7 @@ def synthetic(cycles, slow_last=False, stuck_bit=None, equalised_difference=0.0)
             latch += ramp(time, edge + 2.45e-9, edge + 2.55e-9, 0, VDD) - ramp(time, edge + 5e-9, edge + 5.1e-9, 0, VDD)
             equaliser -= ramp(time, edge + 1.9e-9, edge + 2.0e-9, 0, VDD) - ramp(time, edge + 5.2e-9, edge + 5.3e-9, 0, VDD)
             # left by the equaliser while it is on, gone once the pair integrates
-            residual = numpy.where((time > edge + 1e-9) & (time < edge + 1.95e-9), equalised_difference, residual)
+            residual = numpy.where((time > edge + 0.5e-9) & (time < edge + 1.95e-9), equalised_difference, residual)
             wordlines[f"v(xmacro.rwl{cycle.address})"] += ramp(time, edge + 0.95e-9, edge + 1.05e-9, 0, VDD) - ramp(time, edge + 4e-9, edge + 4.1e-9, 0, VDD)
             begin, end = (edge + 3.5e-9, edge + 4e-9) if slow_last and index == len(cycles) - 1 else (edge + 3e-9, edge + 3.5e-9)
             for bit in range(16):
@@ -205,7 +205,7 @@ def test_crossing_direction_and_window():
 def test_equaliser_residual_is_taken_while_eq_is_on():
     schedule, signals = synthetic(CYCLES, equalised_difference=0.05)
     figures = measure.macro_figures(signals, schedule)
-    # EQ passes 90 % at 1.91 ns after the edge, inside the 50 mV window
+    # RWL passes 50 % at 1.0 ns after the edge, inside the 50 mV window
     assert max(figures["eq_diff_mv"]) == pytest.approx(50.0, abs=0.01)
     assert measure.macro_figures(*reversed(synthetic(CYCLES)))["eq_diff_mv"] == [0.0, 0.0, 0.0, 0.0]
 

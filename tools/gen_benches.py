@@ -73,15 +73,32 @@ def timing_schedule():
     return Schedule("timing", 20e-9, tuple(cycles), 11e-9)
 
 
+# Supply steps inside the sense window start this long after CLK. The windows from PRE_B to LAT
+# run 1.1 to 1.4 ns (ff), 1.4 to 2.3 ns (tt) and 2.2 to 3.5 ns (ss), so the sweep crosses each of them.
+WINDOW_STEPS = (1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9)
+
+
 def bounce_schedule():
-    """Reads with supply steps 5 ns before the clock edge and inside the sense window."""
-    cycles = [Cycle("idle")] * 2 + [Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA)]
-    cycles += [Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555),
-               Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA)]
+    """Reads with supply steps 5 ns before the clock edge and swept across the sense window.
+
+    Each step moves the supply during one read and the next step moves it back during the next, so
+    every offset is seen in both directions, on the all-ones and all-zeros words as on the checkerboard.
+    """
+    cycles = [Cycle("idle")] * 2
+    words = (0x5555, 0xAAAA, ALL_ONES, 0x0000)
+    cycles += [Cycle("write", word, data) for word, data in enumerate(words)]
+    before = len(cycles)
+    cycles += [Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA)]
+    inside = len(cycles)
+    for _ in WINDOW_STEPS:
+        cycles += [Cycle("read", 2, ALL_ONES), Cycle("read", 3, 0x0000)]
+    cycles += [Cycle("read", 0, 0x5555)]
     schedule = Schedule("bounce", 20e-9, tuple(cycles), 11e-9)
-    steps = ((schedule.clock_rise(5) - 5e-9, 1), (schedule.clock_rise(7) - 5e-9, 0),
-             (schedule.clock_rise(8) + 1.2e-9, 1), (schedule.clock_rise(9) + 1.2e-9, 0))
-    return dataclasses.replace(schedule, supply_steps=steps)
+    steps = [(schedule.clock_rise(before) - 5e-9, 1), (schedule.clock_rise(before + 1) - 5e-9, 0)]
+    for number, offset in enumerate(WINDOW_STEPS):
+        read = inside + 2 * number
+        steps += [(schedule.clock_rise(read) + offset, 1), (schedule.clock_rise(read + 1) + offset, 0)]
+    return dataclasses.replace(schedule, supply_steps=tuple(steps))
 
 
 def settle_schedule():

@@ -136,10 +136,9 @@ def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
     if opened is None:
         raise MeasureError(f"read of word {cycle.address} at {edge * 1e9:.2f} ns: RWL never rose")
     window = (time >= opened) & (time <= strobe)
-    # EQ is still fully on at 90 % of its fall, so the pair outputs then show what the switch leaves
-    equaliser = vector(signals, "xmacro.eq")
-    released = crossing(time, equaliser, 0.9 * vdd, opened, strobe, False)
-    if released is None:
+    # What the equaliser leaves is taken as RWL rises: EQ is fully on and the precharged RBL steers
+    # the pair hardest. After that the residual follows the data, in the direction of the decision.
+    if crossing(time, vector(signals, "xmacro.eq"), vdd / 2, opened, strobe, False) is None:
         raise MeasureError(f"read of word {cycle.address} at {edge * 1e9:.2f} ns: EQ did not fall before LAT")
     nets = gen_benches.SENSE_NETS
     for bit in gen_benches.PROBED_COLUMNS:
@@ -148,7 +147,7 @@ def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
         out1, out2 = vector(signals, prefix + nets["out1"]), vector(signals, prefix + nets["out2"])
         source, tail = vector(signals, prefix + nets["source"]), vector(signals, prefix + nets["tail"])
         difference = sample(time, out2, strobe) - sample(time, out1, strobe)
-        figures["eq_diff_mv"].append(abs(sample(time, out2, released) - sample(time, out1, released)) * 1e3)
+        figures["eq_diff_mv"].append(abs(sample(time, out2, opened) - sample(time, out1, opened)) * 1e3)
         figures["pair_diff_mv"].append((difference if expected else -difference) * 1e3)
         figures["vds_m1_mv"].append(float(numpy.min(out1[window] - source[window])) * 1e3)
         figures["vds_m2_mv"].append(float(numpy.min(out2[window] - source[window])) * 1e3)

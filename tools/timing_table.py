@@ -40,7 +40,7 @@ def read_edges(signals, schedule):
         if edge is None:
             raise measure.MeasureError(f"cycle {index}: no clock edge")
         rows = []
-        edges = EDGES + [(f"RWL{cycle.address} rise", f"xmacro.rwl{cycle.address}", True)] + LATE_EDGES
+        edges = EDGES + [("RWL rise", f"xmacro.rwl{cycle.address}", True)] + LATE_EDGES
         edges += [("sense latch output rise", "xmacro.sp0" if cycle.data & 1 else "xmacro.sn0", True)]
         for label, node, rising in edges:
             when = measure.crossing(time, measure.vector(signals, node), vdd / 2, edge, stop, rising)
