@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Edge times of each read of the timing bench, after CLK rise at the pin, as an RST table."""
+"""Edge times of the timing bench's reads after CLK rise at the pin, as an RST table, one column a run."""
 
 import argparse
 import pathlib
@@ -47,7 +47,6 @@ def read_edges(signals, schedule):
             if when is None:
                 raise measure.MeasureError(f"read of word {cycle.address}: {label} not found")
             rows.append((label, (when - edge) * 1e9))
-        figures = {"access_ns": [], "errors": 0}
         # the slowest Q of the bits that change
         changed = []
         for bit in range(gen_benches.BITS):
@@ -57,34 +56,45 @@ def read_edges(signals, schedule):
                 target = 0.9 * vdd if expected else 0.1 * vdd
                 reached = measure.crossing(time, output, target, edge, stop, bool(expected))
                 changed.append(((reached if reached is not None else stop) - edge) * 1e9)
-        rows.append(("slowest changing Q at 10 % of its final level", max(changed) if changed else float("nan")))
-        del figures
+        if not changed:
+            raise measure.MeasureError(f"read of word {cycle.address}: no Q changes, so no access time")
+        rows.append(("slowest changing Q within 10 % of its final level", max(changed)))
         reads.append((cycle, rows))
     return reads
 
 
-def table(reads, title):
+def latest(reads):
+    """Each edge at its latest over the reads, in table order."""
     labels = [label for label, _ in reads[0][1]]
-    heads = [f"word {cycle.address} (0x{cycle.data:04X})" for cycle, _ in reads]
+    return [(label, max(rows[row][1] for _, rows in reads)) for row, label in enumerate(labels)]
+
+
+def table(columns, title):
+    """One row an edge, one column a run; columns is a list of (heading, latest(reads))."""
     lines = [".. list-table:: " + title, "   :header-rows: 1", "", "   * - Edge (ns after CLK)"]
-    lines += [f"     - {head}" for head in heads]
-    for row, label in enumerate(labels):
+    lines += [f"     - {heading}" for heading, _ in columns]
+    for row, (label, _) in enumerate(columns[0][1]):
         lines.append(f"   * - {label}")
-        lines += [f"     - {rows[row][1]:.2f}" for _, rows in reads]
+        lines += [f"     - {edges[row][1]:.2f}" for _, edges in columns]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", help="timing.raw from a run of the timing bench")
-    parser.add_argument("--title", default="Read edges")
+    parser.add_argument("runs", nargs="+", metavar="HEADING=RAW", help="a column heading and timing.raw of a timing bench run")
+    parser.add_argument("--title", default="Read edges, latest of the four reads")
     args = parser.parse_args(argv)
+    columns = []
     try:
-        reads = read_edges(measure.read_raw(args.raw), gen_benches.timing_schedule())
+        for entry in args.runs:
+            heading, separator, raw = entry.partition("=")
+            if not separator:
+                raise measure.MeasureError(f"{entry}: expected HEADING=RAW")
+            columns.append((heading, latest(read_edges(measure.read_raw(raw), gen_benches.timing_schedule()))))
     except measure.MeasureError as error:
         print(f"timing_table: {error}", file=sys.stderr)
         return 1
-    print(table(reads, args.title))
+    print(table(columns, args.title))
     return 0
 
 
