@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 Each finding below names the case that fails, how bad it is, what we changed, and the run or test
-that now covers it. R1 to R13 come from the first review, R14 from a second reading of the plan.
+that now covers it. R1 to R13 come from the first review, R14 from a second reading of the plan,
+and R15 onwards from a review of the landed macro, which read every netlist, the benches, the
+measurement script, the sign-off configuration and the pending list, and the waveforms of the first
+two reads at ss and sf from a clean-clone CI run.
 "Macro bench" is ``bench/macro.sp`` under ``signoff run``, which prints the named figures at every
 corner.
 
@@ -108,3 +111,32 @@ corner.
      - ``bench/bounce.sp`` (rows supply_step_function and supply_step_margin of the project's own
        configuration), with 180 mV steps 5 ns before CLK and inside the sense window at every
        corner.
+   * - R15
+     - Access at ss was 5.46 ns against 6 ns before any wiring. A stored 0 takes RBL 80 mV below
+       VREF about 0.2 ns after RWL rises, yet EQ fell 1.4 ns and LAT 2.0 ns after RWL, and LAT
+       carries about 165 fF with 210 to 270 ps edges.
+     - serious
+     - EQ and LAT two delay stages earlier (taps 2 and 3). Access on the schematic with estimated
+       wire loads is 4.42 ns at ss and 2.82 ns at tt (timing bench, runs fifth_timing2). The edge
+       table is in doc/timing.rst. PRE_B stays one stage after tap 0, because releasing it earlier
+       brought the stored-1 margin down to 83 mV at ss and sf. The LAT driver's comment still
+       claims 30 to 60 fF; its edges are those of the run above.
+     - Rows read_access, sense_margin and function on the extracted column at every corner; the
+       timing bench (``make timing``) prints the same figures in a few minutes.
+   * - R16
+     - With EQ high and the pair steered by the precharged RBL, the outputs differed by 180 mV at ss
+       and 35 mV at tt (taken at RWL rise), because both sides of the equaliser had little drive at
+       an output common mode near 1 V.
+     - serious once EQ moves earlier
+     - Equaliser of two pfet_01v8_lvt 4/0.35 and an nfet 2/0.15: 9 mV (tt), 17 mV (ss), 28 mV (sf),
+       9 mV (ff), 7 mV (fs), runs fifth_timing2 and fifth_timing2_ff.
+     - Figure ``eq_diff_mv`` of the macro and timing benches (largest at RWL rise over the reads and
+       probed columns).
+   * - R19
+     - The in-window supply step landed 1.2 ns after CLK, mostly before PRE_B rose at ss, and never
+       on the all-ones word.
+     - minor
+     - Steps now start 1.2, 1.8, 2.4 and 3.0 ns after CLK, which crosses the window from PRE_B to LAT
+       at every corner (doc/timing.rst), in both directions, on the all-ones and all-zeros words.
+     - Rows supply_step_function and supply_step_margin (bounce bench).
+

@@ -67,6 +67,23 @@ at tt, because the narrow and the wide device shift their thresholds differently
 eight copies of the diode's own 1 um by 0.5 um unit; tools/tail_op.py gives 28 to 41 uA over the
 sign-off corners, following the bias branch alone.
 
+**Sense window too late for the access budget.** With EQ falling at tap 4 and LAT rising at tap 5,
+RWL to LAT took 2.2 ns at ss and the access time was 5.42 ns there (timing bench, run
+fifth_timing_ss), against a target of 4.5 ns, although a stored 0 is 80 mV below VREF about 0.2 ns
+after RWL. EQ and LAT now come two stages earlier (taps 2 and 3), which gave 4.42 ns at ss and
+2.82 ns at tt, with the least stored-1 margin 131.9 mV at sf (runs fifth_timing2). Releasing PRE_B
+one stage earlier as well gave 3.71 ns at ss, but the stored-1 margin fell to 83 mV at ss and sf
+(runs fifth_tapC_ss, fifth_tapC_sf), so PRE_B stays at tap 1.
+
+**Equaliser too weak at the slow corners.** The equaliser (nfet 1/0.15 and pfet_01v8 2/0.15) left
+the pair's outputs 180 mV apart at ss with EQ fully on and the pair steered by the precharged RBL,
+and 35 mV at tt (taken at RWL rise, runs fifth_timing_ss and fifth_timing_tt). The outputs sit near
+1 V, where the pfet_01v8 is barely on at ss and sf and the NMOS has about 0.6 V of drive. Moving
+EQ earlier without mending this lets the stale imbalance reach LAT. The PMOS side is now two
+pfet_01v8_lvt 4/0.35 and the NMOS 2/0.15, with a local inverter of twice logic size, which leaves
+9 mV (tt), 17 mV (ss), 28 mV (sf) and 9 mV (ff) (runs fifth_timing2, fifth_timing2_ff). A wider
+NMOS (4/0.15) changed the sf figure by only 1 mV (run fifth_tapD_sf).
+
 Reference
 ---------
 
@@ -106,6 +123,12 @@ a syntax error and wrote nothing. The benches write binary raw files instead.
 so the 1.43 us macro bench needed over 70,000 steps and had not finished after 19 minutes at tt.
 With ``.tran 1n`` the step is limited by the truncation error alone, and the bench finishes in about
 10 minutes.
+
+**Runs killed for memory.** A whole-macro ngspice run holds about 3.2 GB. Seven such runs at once,
+beside other work, ran the 24 GB machine out of memory, and the kernel killed three of them
+(ngspice exit code -9, runs fifth_vrefA2, fifth_timing2 at ff, fifth_tapBfine_tt). Those runs were
+repeated with fewer at a time, and the Makefile keeps the number of whole-macro runs at once to
+what fits.
 
 **Access time taken from bits that did not move.** The first measurement script timed every bit of
 the first read, including bits whose Q already held the right value, and reported the whole cycle

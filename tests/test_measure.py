@@ -71,10 +71,10 @@ def synthetic(cycles, slow_last=False, stuck_bit=None, equalised_difference=0.0)
     signals |= wordlines
     signals |= {f"v(q{bit})": outputs[bit] for bit in range(16)}
     signals |= {f"v(xmacro.xcol{bit}.rbl)": bitlines[bit] for bit in range(16)}
-    signals |= {f"v(xmacro.xcol{bit}.xcell{row}.q)": cells[(bit, row)] for bit, row in cells}
+    signals |= {f"v({gen_benches.column_net(bit, f'xcell{row}.q')})": cells[(bit, row)] for bit, row in cells}
     nets = gen_benches.SENSE_NETS
     for bit in gen_benches.PROBED_COLUMNS:
-        prefix = f"v(xmacro.xcol{bit}.xsa."
+        prefix = f"v(xmacro.xcol{bit}.xsa_"
         signals[prefix + nets["out1"] + ")"] = flat + 1.2
         signals[prefix + nets["out2"] + ")"] = flat + 1.2 + residual
         signals[prefix + nets["source"] + ")"] = flat + 0.6

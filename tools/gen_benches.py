@@ -22,6 +22,16 @@ PROBED_COLUMNS = (0, BITS - 1)
 SENSE_NETS = {"out1": "diode", "out2": "out", "source": "common", "tail": "source"}
 
 
+def column_net(bit, path):
+    """A net inside column bit, by its path in the column's schematic (xsa.diode, xcell3.q, rbl).
+
+    The column is simulated as its flat extracted netlist, in which xsa/diode is the net xsa_diode.
+    The sign-off command renames such nets only below an instance in the deck itself, and the columns
+    sit one level further down, inside the macro, so the decks name them in the flat form.
+    """
+    return f"xmacro.xcol{bit}." + path.replace(".", "_")
+
+
 @dataclasses.dataclass(frozen=True)
 class Cycle:
     kind: str  # idle, write or read
@@ -232,10 +242,10 @@ def macro_saves():
              "xmacro.vbn", "xmacro.vbc", "xmacro.rdp", "xmacro.xctrl.clock", "xmacro.xctrl.read", "xmacro.sp0",
              "xmacro.sn0"]
     nodes += [f"q{bit}" for bit in range(BITS)]
-    nodes += [f"xmacro.xcol{bit}.rbl" for bit in range(BITS)]
+    nodes += [column_net(bit, "rbl") for bit in range(BITS)]
     nodes += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]
-    nodes += [f"xmacro.xcol{bit}.xcell{row}.q" for bit in WATCHED_COLUMNS for row in range(WORDS)]
-    nodes += [f"xmacro.xcol{bit}.xsa.{net}" for bit in PROBED_COLUMNS for net in SENSE_NETS.values()]
+    nodes += [column_net(bit, f"xcell{row}.q") for bit in WATCHED_COLUMNS for row in range(WORDS)]
+    nodes += [column_net(bit, f"xsa.{net}") for bit in PROBED_COLUMNS for net in SENSE_NETS.values()]
     return nodes
 
 

@@ -124,7 +124,7 @@ def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
             target = 0.9 * final if expected else 0.1 * final
             reached = crossing(time, output, target, edge, stop, bool(expected))
             figures["access_ns"].append(((reached if reached is not None else stop) - edge) * 1e9)
-        bitline = sample(time, vector(signals, f"xmacro.xcol{bit}.rbl"), strobe)
+        bitline = sample(time, vector(signals, gen_benches.column_net(bit, "rbl")), strobe)
         vref = sample(time, reference, strobe)
         if bit == 0:
             code, _ = schedule.setting(strobe)
@@ -143,9 +143,8 @@ def _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures):
     nets = gen_benches.SENSE_NETS
     for bit in gen_benches.PROBED_COLUMNS:
         expected = (cycle.data >> bit) & 1
-        prefix = f"xmacro.xcol{bit}.xsa."
-        out1, out2 = vector(signals, prefix + nets["out1"]), vector(signals, prefix + nets["out2"])
-        source, tail = vector(signals, prefix + nets["source"]), vector(signals, prefix + nets["tail"])
+        out1, out2, source, tail = (vector(signals, gen_benches.column_net(bit, "xsa." + nets[name]))
+                                    for name in ("out1", "out2", "source", "tail"))
         difference = sample(time, out2, strobe) - sample(time, out1, strobe)
         figures["eq_diff_mv"].append(abs(sample(time, out2, opened) - sample(time, out1, opened)) * 1e3)
         figures["pair_diff_mv"].append((difference if expected else -difference) * 1e3)
@@ -166,7 +165,7 @@ def _write(signals, cycle, edge, stop, vdd, enable, figures):
     figures["wde_after_wwl_ns"].append((released - closed) * 1e9)
     for bit in gen_benches.WATCHED_COLUMNS:
         expected = (cycle.data >> bit) & 1
-        node = vector(signals, f"xmacro.xcol{bit}.xcell{cycle.address}.q")
+        node = vector(signals, gen_benches.column_net(bit, f"xcell{cycle.address}.q"))
         before = sample(time, node, opened)
         if (before > vdd / 2) == bool(expected):
             continue
