@@ -29,8 +29,4 @@ Xpre RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 * sense amplifier
 xsa RBL VREF TAIL EQ LAT VBN VBC OUTP OUTN VDD VSS hinread_senseamp
 
-* wire loads, 110 um of metal at 0.15 fF/um
-Crbl RBL VSS 16.5f
-Cwbl WBL VSS 16.5f
-Cwblb WBLB VSS 16.5f
 .ends hinread_column

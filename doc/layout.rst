@@ -1,0 +1,163 @@
+Column layout
+=============
+
+One column of hinread is drawn by ``layout/column.py`` with gdstk and written to
+``build/gds/hinread_column.gds`` by ``make layout``. It holds exactly the netlist of the column
+subcircuit: sixteen 8T cells on one read bitline (RBL), the RBL precharge PMOS and the sense
+amplifier. The column is 4.60 um wide and 122.99 um tall (565.75 um2, run ``lay_check``), and
+columns abut side by side without mirroring.
+
+.. image:: column_layout.png
+
+The picture is made by ``python3 layout/render.py`` from the built GDS.
+
+Every device size is in the ``SIZES`` table at the top of the script, as the total W and L of the
+netlist device, so a size change is a one-line edit. The finger widths follow from it: the pair and
+mirror devices are split into eight fingers, the tail cascode and foot into units of the tail
+source's width, and the equaliser PMOS into up to 1.25 um fingers on each side.
+
+Bit cells
+---------
+
+The cell is drawn once under the ordinary logic rules and is 4.60 um by 3.44 um. The write core
+sits on one NMOS strip (WBL, WWL, Q, QB, VSS, Q, QB, WWL, WBLB), the read port on a second strip
+beside it, and the two pull-ups above in the n-well. Every other cell is mirrored, so neighbours
+share the VSS rail with its substrate ties and the VDDA rail with its well ties. The cells' n-well
+is on VDDA and runs across the column.
+
+Word lines RWL and WWL and both rails run across on metal 1. The bit lines run along the column on
+metal 2 in the order WBL, VDDA, WBLB, RBL, VSS, so RBL lies between WBLB and a VSS line and never
+beside another column. Q is joined to its gate by li and to the pull-up on metal 1, and QB the other
+way round.
+
+Precharge and RBL
+-----------------
+
+The precharge PMOS (2 / 0.15) has its own n-well on VDD between the array and the sense amplifier.
+Below the array RBL moves from the cells' track to the centre of the column, where it runs down to
+the input pair between the pair's own tracks.
+
+Sense amplifier
+---------------
+
+The sense amplifier is 64 um long and is built from strips of fingers with their gates across the
+column, so every strip fits the pitch. Ten metal-2 tracks run along it, metal-3 lines carry the
+shared inputs across (VREF, TAIL, EQ, LAT, VBN, VBC, PRE_B and the supplies), and two metal-4 straps
+join every VDD and every VSS line. From the top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Arrangement
+   * - input pair M1, M2
+     - two strips of finger pairs, ABBA beside BAAB, a shorted dummy at each end; INP and dummy pads
+       in the centre of the column, INN pads at its edges
+   * - mirror M3, M4 and balance device (lvt)
+     - two strips, A B C C B A beside B A C C A B, dummies at the ends; the gates cross the centre
+       of the column, so each row is one gate net
+   * - equaliser PMOS and the EQ inverter
+     - lvt fingers on both sides with their gates across the centre; the inverter's gate runs
+       through the well edge
+   * - equaliser NMOS
+     - one half on each side, straight between the diode and out tracks
+   * - tail
+     - one strip in the centre: cascode fingers, the eight source units between two dummies, then
+       the keep-alive device and the foot switch
+   * - StrongARM latch
+     - input and clock fingers on two strips, the cross-coupled inverters with their gates through
+       the well edge, resets and output inverters below
+
+The internal nodes (diode, out, common) stay on the inner tracks, and the edge tracks carry VREF or a
+supply along the whole block, so they screen the inner tracks from the next column.
+
+Ports and labels
+----------------
+
+Every port of the column is labelled in the top cell: RWL0 to RWL15 and WWL0 to WWL15 on their
+metal-1 lines, WBL and WBLB on metal 2 at the top of the array, VDDA on a metal-1 rail, the shared
+inputs and VDD and VSS on their metal-3 lines, and OUTP and OUTN on metal 2 at the output inverters.
+The probed inner nets carry labels too: RBL, xsa/diode, xsa/out, xsa/common, xsa/source and the
+storage node of each cell (xcell0/Q to xcell15/Q). With these labels drc, lvs and pex still pass.
+
+Checks and results
+------------------
+
+The column is judged by ``signoff run signoff/hinread_column.toml --only drc,lvs,pex``, which passes
+in run ``lay_check``: Magic's full rules and the kit's KLayout deck find no error, LVS matches and
+the capacitance-only extraction passes. ``signoff extract signoff/hinread_column.toml
+hinread_column`` writes ``build/extracted/hinread_column.spice``, and the estimated wire loads of the
+schematic are gone because this netlist carries the real wiring.
+
+.. list-table:: Wiring capacitance in the extracted column, all capacitors on the net
+   (``python3 layout/neighbours.py --totals build/extracted/hinread_column.spice`` after run
+   ``lay_check``)
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - RBL
+     - 16.60
+   * - WBL
+     - 9.35
+   * - WBLB
+     - 12.53
+   * - xsa/diode
+     - 23.91
+   * - xsa/out
+     - 24.85
+   * - xsa/common
+     - 17.40
+
+Of the RBL total, 5.5 fF is to VSS, 4.9 fF to WBLB and 1.4 fF to diode. Note that diode and out
+run on neighbouring tracks through the pair and the mirror, which puts 8.9 fF between them.
+
+Neighbours
+----------
+
+``make neighbours`` places the column three times side by side as an array would, extracts the row
+with Magic (capacitance only, script in ``build/neighbours/extract.tcl``) and prints the coupling
+from the middle column's nets to every net of the other two columns, one total per side. The
+extracted netlist stays in ``build/neighbours/neighbours.spice`` for a checkerboard simulation with
+the victim in the middle.
+
+.. list-table:: Coupling from the middle column to the columns beside it (run ``build/neighbours``)
+   :header-rows: 1
+
+   * - Middle column net
+     - Left, fF
+     - Right, fF
+   * - RBL
+     - 0.042
+     - 0.164
+   * - diode
+     - 0.144
+     - 0.208
+   * - out
+     - 0.173
+     - 0.285
+   * - common
+     - 0.387
+     - 0.198
+
+Each side stays under the 0.5 fF budget, since every fF of coupling costs a floating stored 1
+20 to 32 mV of margin beside falling neighbours. Of the RBL figures, 0.042 fF on each side is to the
+neighbour's RBL, and on the right 0.10 fF is to the neighbour's WBL, which is static during a read.
+
+Column bench
+------------
+
+The column bench on the extracted column reads every bit right at tt, with a sense margin of
+172.25 mV for a stored 1 and 1486.4 mV for a stored 0 (run ``lay_column_tt``, no mismatch). The
+other corners, the mismatch rows and the checkerboard with the victim in the middle were not run
+with this layout here.
+
+Planted fault
+-------------
+
+``tests/faults/cascode_gate_on_vbn.patch`` draws the metal-1 strap from the keep-alive gate up to
+the cascode's bias jog instead of the units' jog, so VBC and VBN are shorted and the cascode gates
+sit on VBN. In run ``lay_fault`` (``--only faults,drc,lvs``) LVS refuses it: "the ports VBN and VBC
+are shorted".
+
+Density rules and antennas are not checked by the sign-off command and were not run.
