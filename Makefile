@@ -1,21 +1,33 @@
 # hinread: generated netlists, tables, tests and sign-off
 PYTHON ?= python3
 CONFIG := signoff/hinread.toml
-# A whole-macro ngspice run holds about 3 GB, so at most six run at once on a 24 GB machine.
-JOBS ?= 6
+# A whole-macro ngspice run holds about 3.3 GB and a column run 1.6 GB. Both configurations run at
+# once, five macro-size runs beside two column runs, which keeps within a 24 GB machine.
+JOBS ?= 5
+COLUMN_JOBS ?= 2
 
-.PHONY: test pytest signoff pending netlists tables checkerboard settle corners crossings timing
+.PHONY: test pytest signoff signoff-macro signoff-column pending netlists tables checkerboard settle corners crossings timing
 
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	mkdir -p build
-	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
+	$(MAKE) --no-print-directory -j 2 signoff-macro signoff-column
+	@echo "== signoff/hinread_column.toml"; cat build/signoff_column.log
+	@echo "== signoff/hinread.toml"; cat build/signoff.log
+	grep -q '^SIGNOFF \(PASS\|OPEN\)' build/signoff_column.log
 	grep -q '^SIGNOFF \(PASS\|OPEN\)' build/signoff.log
 	! grep -q '^hinread:spec:function_typical' signoff/pending
+
+# Each writes its log and leaves the verdict to the target above, so both logs are printed.
+signoff-macro:
+	signoff run $(CONFIG) -j $(JOBS) > build/signoff.log 2>&1 || true
+
+signoff-column:
+	signoff run signoff/hinread_column.toml -j $(COLUMN_JOBS) > build/signoff_column.log 2>&1 || true
 
 pending:
 	@echo "Open items (signoff/pending):"

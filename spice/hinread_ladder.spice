@@ -140,7 +140,7 @@ Xplate_inv1_p plate_b PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2
 Xplate_inv2_n plate_gate plate_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xplate_inv2_p plate_gate plate_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* plate switch, 6 x 10 um, about 50 ohm into the hold capacitor for a 0.5 ns time constant
+* plate switch, 6 x 10 um, about 50 ohm, so the plate returns to VDD within a few ns after a read
 Xplate_switch1 plate plate_gate VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xplate_switch2 plate plate_gate VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xplate_switch3 plate plate_gate VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -148,14 +148,20 @@ Xplate_switch4 plate plate_gate VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2
 Xplate_switch5 plate plate_gate VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xplate_switch6 plate plate_gate VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* coupling capacitor, 4 x 625 um2 of MIM for 5 pF, m3_2 stacked over m3_1
-* Only 0.04 to 0.32 V sits across it, too little to invert a MOS capacitor.
+* coupling capacitor, 8 x 625 um2 of MIM for 10 pF, m3_2 stacked over m3_1
+* Only 0.04 to 0.32 V sits across it, too little to invert a MOS capacitor. 5 pF let VREF droop
+* 18 mV at tt while 16 pairs turned on and steered, against a quarter step of 10 mV.
 Xcouple1 VREF plate sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 Xcouple2 VREF plate sky130_fd_pr__cap_mim_m3_2 W=25 L=25
 Xcouple3 VREF plate sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 Xcouple4 VREF plate sky130_fd_pr__cap_mim_m3_2 W=25 L=25
+Xcouple5 VREF plate sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+Xcouple6 VREF plate sky130_fd_pr__cap_mim_m3_2 W=25 L=25
+Xcouple7 VREF plate sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+Xcouple8 VREF plate sky130_fd_pr__cap_mim_m3_2 W=25 L=25
 
-* hold capacitor, 20 x 60 um2 of gate for 9.5 pF, which can sit under the MIM
+* hold capacitor, 60 x 60 um2 of gate for about 28 pF, under the MIM, so the floating plate
+* barely divides the coupling capacitor while sensing
 Xhold1 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhold2 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhold3 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -176,4 +182,44 @@ Xhold17 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.5
 Xhold18 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhold19 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhold20 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold21 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold22 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold23 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold24 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold25 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold26 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold27 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold28 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold29 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold30 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold31 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold32 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold33 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold34 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold35 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold36 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold37 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold38 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold39 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold40 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold41 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold42 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold43 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold44 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold45 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold46 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold47 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold48 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold49 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold50 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold51 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold52 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold53 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold54 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold55 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold56 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold57 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold58 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold59 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold60 VSS plate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends hinread_ladder

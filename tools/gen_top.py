@@ -47,7 +47,10 @@ def text():
     lines += [f"cww{row} WWL{row} VSS {ROW_WIRE_FF}f" for row in range(WORDS)]
     lines += [f"cw_{net.lower()} {net} VSS {SPINE_WIRE_FF}f" for net in ("PRE_B", "TAIL", "EQ", "LAT", "WDE")]
     lines += [f"cw_dr{bit} DR{bit} VSS {DATA_WIRE_FF}f" for bit in range(BITS)]
-    lines += [f"cw_vref VREF VSS {VREF_WIRE_FF}f", "", ".ends hinread"]
+    lines += [f"cw_vref VREF VSS {VREF_WIRE_FF}f", ""]
+    lines += ["* The 16 common sources fall as the tails turn on and pull charge from VREF through the pairs'",
+              "* gates. TAIL rises by VDD at the same moment, so this capacitor gives the charge back.",
+              "xtail_compensation TAIL VREF sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8", "", ".ends hinread"]
     return "\n".join(lines) + "\n"
 
 

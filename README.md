@@ -69,7 +69,9 @@ Four details matter to a user of the macro:
   released RBL down when TAIL rises. SLEEP turns it off with the rest of the bias.
 - VREF is decoupled to a plate that follows VDD while PRE_B is low and floats on a capacitor to VSS
   while sensing. VREF therefore tracks a supply step that arrives before a read, as the precharged
-  RBL does, and holds through a step inside the sense window, as the floating RBL does.
+  RBL does. A step inside the sense window moves both VREF and a floating RBL through their
+  capacitance to the supply, by different amounts, so the bounce bench sweeps such steps across the
+  window and holds the margin through them (rows supply_step_function and supply_step_margin).
 - REF and SLEEP are not registered. After a change of REF or a fall of SLEEP, wait 1 us before the
   next access.
 
