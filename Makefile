@@ -69,7 +69,7 @@ crossings: layout
 	signoff sim signoff/hinread_column.toml column --corner ss --at temp=85 --samples 0 --out build/runs/crossing_column_ss_hot
 	signoff sim signoff/hinread_column.toml column --corner ff --at temp=-20 --samples 0 --out build/runs/crossing_column_ff_cold
 	signoff sim signoff/hinread_column.toml column --corner ff --at vdd=1.62 --samples 0 --out build/runs/crossing_column_ff_low
-	signoff sim crossings/hinread_column_crossings.toml column --samples 0 -j 2 --out build/runs/crossing_column_passives
+	signoff sim crossings/hinread_column_crossings.toml column --samples 0 -j 2 --out build/runs/crossing_column_passives --corner ss_lowrc,ff_highrc
 
 timing:
 	signoff sim $(CONFIG) timing --corner tt,ss,ff -j 3 --out build/runs/timing

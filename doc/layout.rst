@@ -91,23 +91,36 @@ schematic are gone because this netlist carries the real wiring.
 
 .. list-table:: Wiring capacitance in the extracted column, all capacitors on the net
    (``python3 layout/neighbours.py --totals build/extracted/hinread_column.spice`` after run
-   ``lay_check``)
+   ``lay_check``), against the schematic's estimate before the column was drawn
    :header-rows: 1
 
    * - Net
-     - fF
+     - Extracted, fF
+     - Estimate, fF
    * - RBL
      - 16.60
+     - 16.5 (110 um at 0.15 fF/um)
    * - WBL
      - 9.35
+     - 16.5
    * - WBLB
      - 12.53
+     - 16.5
    * - xsa/diode
      - 23.91
+     - none
    * - xsa/out
      - 24.85
+     - none
    * - xsa/common
      - 17.40
+     - none
+
+The bit lines came out near or under their estimate, because the column is 123 um long and the
+write bit lines run on metal 2 beside supply lines. The sense amplifier's inner nodes had no
+estimate at all, and their 17 to 25 fF is what the schematic missed: with the extracted column the
+pair's output difference at LAT fell from 215 to 94 mV at tt and from 256 to 112 mV at ss, and access
+at ss rose from 4.42 to 4.71 ns (timing bench, runs fifth_timing2 and fifth_ext_timing_ss).
 
 Of the RBL total, 5.5 fF is to VSS, 4.9 fF to WBLB and 1.4 fF to diode. Note that diode and out
 run on neighbouring tracks through the pair and the mirror, which puts 8.9 fF between them.
