@@ -36,6 +36,7 @@ pending:
 netlists:
 	$(PYTHON) tools/gen_top.py
 	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_leakage_split.py
 
 tables:
 	$(PYTHON) tools/gmid_tables.py
@@ -59,17 +60,28 @@ neighbours: layout
 
 # Each block's shortest bench at the crossings of the supply and temperature ranges, outside CI:
 # slow and hot, fast and cold at the top supply, fast and hot at the low supply, and passives
-# against transistors. Results go in doc/crossings.rst.
-CROSSING_BENCHES := timing offset snm
+# against transistors, with 10 mismatch samples where a bench needs them. Results go in doc/crossings.rst.
+CROSSINGS := ss_hot:ss:temp=85 ff_cold:ff:temp=-20 ff_low:ff:vdd=1.62
 crossings: layout
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at temp=85 --samples 0 -j 3 --out build/runs/crossing_ss_hot
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at temp=-20 --samples 0 -j 3 --out build/runs/crossing_ff_cold
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.62 --samples 0 -j 3 --out build/runs/crossing_ff_low
-	signoff sim crossings/hinread_crossings.toml $(CROSSING_BENCHES) --samples 0 -j 2 --out build/runs/crossing_passives
-	signoff sim signoff/hinread_column.toml column --corner ss --at temp=85 --samples 0 --out build/runs/crossing_column_ss_hot
-	signoff sim signoff/hinread_column.toml column --corner ff --at temp=-20 --samples 0 --out build/runs/crossing_column_ff_cold
-	signoff sim signoff/hinread_column.toml column --corner ff --at vdd=1.62 --samples 0 --out build/runs/crossing_column_ff_low
-	signoff sim crossings/hinread_column_crossings.toml column --samples 0 -j 2 --out build/runs/crossing_column_passives --corner ss_lowrc,ff_highrc
+	for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr : ' '); \
+	    signoff sim $(CONFIG) timing --corner $$2 --at $$3 -j 1 --out build/runs/crossing_timing_$$1 || echo "crossing $$1: a run failed"; \
+	    signoff sim $(CONFIG) offset snm --corner $$2 --at $$3 --samples 10 -j 2 --out build/runs/crossing_cells_$$1 || echo "crossing $$1: a run failed"; \
+	    signoff sim signoff/hinread_column.toml column --corner $$2 --at $$3 --samples 0 -j 1 --out build/runs/crossing_column_$$1 || echo "crossing $$1: a run failed"; \
+	done
+	signoff sim crossings/hinread_crossings.toml timing --samples 0 -j 1 --out build/runs/crossing_timing_passives
+	signoff sim crossings/hinread_crossings.toml offset snm --samples 10 -j 2 --out build/runs/crossing_cells_passives
+	signoff sim crossings/hinread_column_crossings.toml column --corner ss_lowrc,ff_highrc -j 1 --out build/runs/crossing_column_passives
 
 timing:
 	signoff sim $(CONFIG) timing --corner tt,ss,ff -j 3 --out build/runs/timing
+
+# The middle column of three drawn columns read beside neighbours holding the opposite bit, at sf and
+# outside CI, printed against the column bench at the same corner. Results go in doc/layout.rst.
+.PHONY: neighbours-read
+neighbours-read: neighbours
+	$(PYTHON) tools/gen_neighbour_bench.py wrap
+	signoff sim crossings/hinread_neighbours.toml neighbours --corner sf -j 1 --out build/runs/nb_neighbours_sf
+	signoff sim signoff/hinread_column.toml column --corner sf --samples 0 -j 1 --out build/runs/nb_column_sf
+	$(PYTHON) tools/gen_neighbour_bench.py compare build/runs/nb_neighbours_sf/spec/neighbours/sf/post.log \
+		build/runs/nb_column_sf/spec/column/sf/post.log

@@ -2,8 +2,12 @@
 .param mc_mm_switch=1
 .option num_threads=1
 
-* read timing at tt, from a clock edge at 1 ns
-.param t_tail=1.5n t_rwl=2.0n t_eq=3.1n t_lat=3.6n t_stop=5.0n edge=80p
+* Read edges at tt after CLK, from the read timing table (Read timing, tt after the retiming).
+* PRE_B rises 0.1 ns before RWL, so RBL is held until RWL here.
+.param t_clk=1e-9
+.param t_tail={t_clk + 0.64e-9} t_rwl={t_clk + 1.53e-9} t_eq={t_clk + 1.87e-9} t_lat={t_clk + 2.35e-9}
+.param t_decide={t_lat + 1.3e-9} t_stop={t_decide + 0.1e-9} edge=80p
+.csparam t_lat={t_lat} t_decide={t_decide} t_stop={t_stop}
 .param vref_nominal={vdd - 4*vdd/45}
 .param rbl_offset=0 latch_drive=0 latch_cm=1.2
 
@@ -37,8 +41,10 @@ Coutp outp 0 5f
 Coutn outn 0 5f
 
 * Latch share: a second instance with its tail off, whose pair outputs are forced through 100 ohm.
-* The forced nodes absorb the latch kickback, so this share is slightly optimistic. Its mismatch is
-* drawn apart from xsa, so only the spread of latch_offset_mv over the samples is meaningful.
+* Its mismatch is drawn apart from xsa, so only the spread of latch_offset_mv over the samples is
+* meaningful. The trip point is referred through the pair's gain at LAT, but the pair keeps
+* integrating while the latch resolves, so at the present tt edges this share reads about a fifth
+* high (Sizing of the sense path, Offset budget).
 xlatch vref vref 0 eq lat vbn vbc latch_outp latch_outn vdd 0 hinread_senseamp
 Clatch_outp latch_outp 0 5f
 Clatch_outn latch_outn 0 5f
@@ -59,20 +65,20 @@ set store = $curplot
 * pair output difference before LAT at +-20 mV, for the latch referral
 alterparam rbl_offset=0.02
 reset
-tran 20p 5n
+tran 20p $&t_stop
 let pair_difference = v(xsa.out) - v(xsa.diode)
 let pair_sum = v(xsa.out) + v(xsa.diode)
-meas tran difference_plus find pair_difference at=3.6n
-meas tran sum_plus find pair_sum at=3.6n
+meas tran difference_plus find pair_difference at=$&t_lat
+meas tran sum_plus find pair_sum at=$&t_lat
 set difference_plus = $&difference_plus
 set sum_plus = $&sum_plus
 alterparam rbl_offset=-0.02
 reset
-tran 20p 5n
+tran 20p $&t_stop
 let pair_difference = v(xsa.out) - v(xsa.diode)
 let pair_sum = v(xsa.out) + v(xsa.diode)
-meas tran difference_minus find pair_difference at=3.6n
-meas tran sum_minus find pair_sum at=3.6n
+meas tran difference_minus find pair_difference at=$&t_lat
+meas tran sum_minus find pair_sum at=$&t_lat
 set difference_minus = $&difference_minus
 set sum_minus = $&sum_minus
 setplot $store
@@ -91,9 +97,9 @@ while step < 11
   let middle = (low + high) / 2
   alterparam rbl_offset = $&middle
   reset
-  tran 20p 5n
+  tran 20p $&t_stop
   let output_difference = v(outp) - v(outn)
-  meas tran decision find output_difference at=4.9n
+  meas tran decision find output_difference at=$&t_decide
   set decision = $&decision
   setplot $store
   if $decision > 0
@@ -115,9 +121,9 @@ while step < 11
   let middle = (low + high) / 2
   alterparam latch_drive = $&middle
   reset
-  tran 20p 5n
+  tran 20p $&t_stop
   let output_difference = v(latch_outp) - v(latch_outn)
-  meas tran decision find output_difference at=4.9n
+  meas tran decision find output_difference at=$&t_decide
   set decision = $&decision
   setplot $store
   if $decision > 0

@@ -146,7 +146,10 @@ corner.
        it leaves 8.5 mV (tt), 7.2 mV (ss), 10.0 mV (sf) and 10.5 mV (ff) (runs fifth_vref_ext,
        fifth_vref_ext2), all on the all-zeros word, where the steering of 16 pairs remains. The row
        vref_droop (10 mV) stays open at sf and ff with these figures, and the model must carry the
-       measured droop. The coupling capacitor and plate cost about 2,500 um2 more MIM.
+       measured droop. The coupling capacitor and plate cost about 2,500 um2 more MIM, and VREF
+       settles more slowly: 1 us after a change to code 7 it is within 9.6 mV of its tap at tt but
+       20 mV at ss, where it was within 10 mV before (settle bench, run fifth_settle). Every read
+       after the wait was right.
      - Project row vref_droop (macro bench), and the settle bench for the slower settling.
    * - R19
      - The in-window supply step landed 1.2 ns after CLK, mostly before PRE_B rose at ss, and never

@@ -94,6 +94,17 @@ VREF and a plate node that a PMOS switch ties to VDD while PRE_B is low, and tha
 9.5 pF MOS capacitor to VSS while sensing. The same bench then gave 49 mV (tt) and 83 mV (ff), and
 every stored 1 read right.
 
+**VREF droops during sensing.** VREF sat 18 mV below its tap at LAT at tt after the retiming
+(timing bench, run fifth_timing2), and 24 mV once the column was extracted (run
+fifth_ext_timing_tt), against a quarter step of 10 mV. About 5 mV of it came as the 16 tails turned
+on, with only the 5 pF coupling capacitor holding VREF to the plate, and the rest while the pairs
+of stored-0 columns steered to M2 with the plate floating. A plate hold capacitor three times larger
+took 1 mV off (run fifth_vrefA1); doubling the coupling capacitor as well gave 9.4 mV on the
+schematic (run fifth_vrefA2_tt); a 2.8 um by 2.8 um MIM from TAIL to VREF, which gives back the
+charge that the falling common sources take, gave 5.9 mV (run fifth_vrefA3_tt). With all three, the
+extracted column leaves 7.2 to 10.5 mV over the corners (runs fifth_vref_ext, fifth_vref_ext2,
+fifth_vref_ext_fs), still above 10 mV at sf and ff on the all-zeros word.
+
 Control
 -------
 
@@ -129,6 +140,18 @@ beside other work, ran the 24 GB machine out of memory, and the kernel killed th
 (ngspice exit code -9, runs fifth_vrefA2, fifth_timing2 at ff, fifth_tapBfine_tt). Those runs were
 repeated with fewer at a time, and the Makefile keeps the number of whole-macro runs at once to
 what fits.
+
+**Inner nets of the extracted column not found.** The first macro run on the extracted column
+stopped at ngspice's ``write`` with "no writable vector found" (run fifth_ext_timing_ss, first
+attempt): the deck named the cells' storage nodes and the sense amplifier's inner nets by their
+schematic paths (xmacro.xcol0.xcell0.q), which the flat extracted netlist calls xcell0_q. The
+sign-off command renames such paths only below an instance placed in the deck itself, and the
+columns sit inside the macro. The decks now name these nets in the flat form.
+
+**Crossing runs that multiplied.** A crossing run that gave ``--samples 10`` for the offset and
+noise-margin benches also ran the whole-macro timing bench ten times, which took the memory of the
+machine, and two macro runs were killed with it. The crossing target now runs the timing and column
+benches without samples and the cell benches with them, one command each.
 
 **Access time taken from bits that did not move.** The first measurement script timed every bit of
 the first read, including bits whose Q already held the right value, and reported the whole cycle

@@ -83,41 +83,254 @@ the pair's integrating gain before LAT, which was measured at about 3.2 with the
 Offset budget
 ~~~~~~~~~~~~~
 
-The budget follows the specification's formula with the measured operating point at tt
-(ID 20.5 uA a side, gm1 351 uA/V, gm3 188 uA/V) and the threshold coefficients of the PDK's
-mismatch tables at the nearest measured size (4.15 mV um for nfet_01v8 at 5 um by 0.5 um,
-10.1 mV um for pfet_01v8_lvt). The geometry terms are set to zero because those tables give only
-the threshold. The latch figure is the sigma of the latch trip point at its own inputs from the
-offset testbench (8.2 mV), divided by the measured gain of 3.19. The terms were printed by
-tools/offset_budget.py from these figures:
+The budget is worked at the operating point of one sense amplifier at tt with TAIL high, EQ and LAT
+low and both inputs at VREF of code 3 (DC operating point of the bias and one sense amplifier, run
+off_saop_tt). Each side carries 17.6 uA, gm1 is 313.7 uA/V and gm3 is 170.4 uA/V, so Vov1 = 2 ID/gm1
+is 112 mV and Vov3 is 207 mV. M1 sits in moderate inversion, with VGS 0.83 V against a threshold of
+0.78 V, and 317 mV of VDS above Vdsat.
 
-.. list-table:: Offset terms at tt
+The PDK's mismatch model draws more than the threshold (the oxide thickness of each device varies as
+well), so the mismatch of each device was measured at its own operating point instead of being taken
+from the threshold table. Pairs of the pair device (nfet_01v8 10/0.5 with its source at the common
+node and its drain at the mirror node) and of the mirror device (pfet_01v8_lvt 10/0.5 at the diode
+voltage) were biased side by side, eight pairs of each in every one of 40 fixed-seed samples, 320
+pairs in all (run off_pairs_tt). The drain current error of each pair at the operating gate voltage
+and at 100 mV more drive gives two equations of the form dI/I = dbeta/beta - (gm/ID) dVT, which split
+it into a threshold shift and a current-factor error.
+
+.. list-table:: Matched-pair mismatch at the tt operating point, sigma of the difference of two devices
+   (run off_pairs_tt)
+   :header-rows: 1
+
+   * - Pair
+     - dVT (mV)
+     - dbeta/beta (%)
+     - Correlation of the two terms as they add
+     - Current error at the operating point (%)
+   * - M1, M2 (nfet_01v8 10/0.5)
+     - 2.42
+     - 0.03
+     - +1.00
+     - 4.33
+   * - M3, M4 (pfet_01v8_lvt 10/0.5)
+     - 7.04
+     - 0.91
+     - -1.00
+     - 5.90
+
+Per device, the threshold figures are 3.8 mV um for the pair device and 11.1 mV um for the mirror
+device. The two terms are fully correlated for both devices, so the current-factor term behaves as
+a by-product of the threshold draw, which moves the current by different amounts at the two gate
+voltages, and not as an independent error of W/L. For the pair it is negligible, and for the mirror
+it takes back about an eighth of the threshold term. ``tools/offset_budget.py`` therefore combines
+each device's two terms with the measured correlation (``rho``), and the terms below come from it
+with the input ``tests/cases/budget_present_tt.toml``.
+
+.. list-table:: Offset terms of the specification's formula at tt
    :header-rows: 1
 
    * - Term
      - sigma (mV)
-   * - pair threshold
-     - 2.62
-   * - mirror current, dVT3 gm3/gm1
-     - 3.43
-   * - latch, referred to the input
-     - 2.57
-   * - total
-     - 5.02
+   * - pair threshold, dVT1
+     - 2.42
+   * - pair current factor, Vov1/2 dWL1/WL1
+     - 0.02
+   * - mirror current, Vov1/2 dI3/I3 with dI3/I3 = 5.90 %
+     - 3.31
+   * - total, pair and mirror
+     - 4.11
 
-The budget was worked at the operating point of the first tail, gated at the cascode gate; the
-foot-switched tail of eight units runs about 17 uA a side at tt, and the budget has not been
-reworked for it. The offset testbench gives 5.08 mV sigma over the 40 fixed-seed samples of the
-offset row at tt with the present tail (``signoff sim signoff/hinread.toml offset --corner tt``, run
-fourth_offset_tt; 5.31 mV with the first tail), against the specification's limit of 6 mV. A mirror
-of twice the area (20/0.5) was tried and gave 6.47 mV over 16 samples, because its larger node
-halves the pair's integrating gain and so doubles the latch's share. The stretch row of 4 mV is not
-met. The mean trip point is 25 mV below VREF (mean of the 40 samples of run fourth_offset_tt),
-because the ramped bitline has fallen further by the time the pair's output has caught up. This shift favours a stored 1 and costs a stored 0 the same
-amount of margin.
+The offset testbench does not see these terms with the same weight, because it refers the trip
+point to RBL - VREF at LAT on a ramped bitline with the read's EQ and LAT timing. The weight of each
+share was measured in the testbench without mismatch by shifting one point by +10 mV and -10 mV and
+reading the move of the trip point (runs off_referral_s0p01, off_referral_sm0p01, off_referral_ml0p01,
+off_referral_mlm0p01, off_referral_l0p01 and off_referral_lm0p01):
+
+- A static shift of the bitline moves the trip point 1.37 times as far, because the ramp has covered
+  only part of its final value while the pair integrates.
+- A shift of the gate of M4 moves it 0.23 times as far, where the static formula expects
+  gm3/gm1 = 0.54. We take this to be because the mirror's error current has only the 0.48 ns between
+  EQ falling and LAT rising to build up a difference, while the input signal also moves the diode
+  node directly.
+- A shift at the latch's input on the OUT side moves it 0.53 times as far, so the pair's effective
+  gain up to the decision is 1.87, against the 1.53 that the testbench measures at LAT. The pair keeps
+  integrating while the latch resolves.
+
+The latch's trip point has a sigma of 8.24 mV at its own inputs (the forced latch of the testbench,
+``latch_offset_mv`` times ``gain`` in each sample of run off_offset_tt).
+
+.. list-table:: Offset shares as the testbench sees them at tt
+   :header-rows: 1
+
+   * - Share
+     - sigma at its own point (mV)
+     - Weight
+     - sigma at the input (mV)
+   * - pair, both terms
+     - 2.43
+     - 1.37
+     - 3.33
+   * - mirror, gate-referred (dI3/I3 times Vov3/2)
+     - 6.10
+     - 0.23
+     - 1.43
+   * - latch
+     - 8.24
+     - 0.53
+     - 4.41
+   * - total
+     -
+     -
+     - 5.71
+
+The offset testbench gives 5.52 mV sigma over the 40 fixed-seed samples of the offset row at tt
+(run off_offset_tt), so the budget is 3 % above it. The limit of 6 mV is met.
+With the present timing the latch, not the mirror, has the largest share. The testbench's own
+``latch_offset_mv`` (5.38 mV sigma in that run) divides by the gain at LAT and so overstates the
+latch's share by about a fifth. The mean trip point is 41.0 mV below VREF (mean of the same 40
+samples), because the pair's output still lags the falling bitline. This shift favours a stored 1
+and costs a stored 0 the same amount of margin.
+
+Offset testbench timing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench takes its edges from the read timing table at tt after the retiming (Read timing,
+runs fifth_timing2). They are set once at the top of ``bench/offset.sp``, and the measurements
+inside its control section follow them.
+
+.. list-table:: Read edges at tt used by the offset testbench
+   :header-rows: 1
+
+   * - Edge
+     - After CLK (ns)
+     - After RWL (ns)
+   * - TAIL rise
+     - 0.64
+     - -0.89
+   * - PRE_B rise
+     - 1.43
+     - -0.10
+   * - RWL rise
+     - 1.53
+     - 0
+   * - EQ fall
+     - 1.87
+     - 0.34
+   * - LAT rise
+     - 2.35
+     - 0.82
+
+The bitline is held at VDD until RWL rises and then ramps to reach VREF plus the trial offset as LAT
+rises. Before the read was retimed the testbench raised RWL 0.5 ns after TAIL and LAT 1.6 ns after
+RWL, and gave 5.08 mV with the earlier equaliser (run off_offset_before_tt). When the read is
+retimed again, only the edge parameters at the top of the testbench change.
+
+Reaching 4 mV
+~~~~~~~~~~~~~
+
+The stretch row asks for 4 mV. The mirror cannot carry the reduction. Its term is dVT3 gm3/gm1, and
+gm3/I3 can only fall with more Vov3, which the diode node takes from M1's VDS. M1 already has no
+margin left at sf and code 0 (3 mV above Vdsat at the balanced operating point, run
+off_saop_base_sf_code0). A longer lvt device raises its threshold (see Mirror size and settling),
+and a wider one loads the pair outputs and lowers the gain. At the present timing the mirror's
+weight is small in any case.
+The latch and the pair are the shares to cut, the latch first.
+
+Three candidates were simulated in scratch copies of the sense amplifier with the offset row's 40
+samples at tt. None is adopted in the netlist.
+
+.. list-table:: Candidate sizings for the stretch row at tt, 40 samples each
+   :header-rows: 1
+
+   * - Candidate
+     - Change from the present sizing
+     - sigma (mV)
+     - Mean trip point (mV)
+     - Run
+   * - present
+     - pair 10/0.5, latch inputs 2/1, cross-coupled pair 1/0.3, eight tail units
+     - 5.52
+     - -41.0
+     - off_offset_tt
+   * - C1
+     - latch inputs 4/1, cross-coupled NMOS and PMOS 2/0.3
+     - 4.23
+     - -30.2
+     - off_stretch_c1_tt
+   * - C2
+     - C1 and pair 20/0.5
+     - 3.71
+     - -46.9
+     - off_stretch_c2_tt
+   * - C3
+     - C2 and twelve tail units with a 6 um foot switch
+     - 3.93
+     - -49.5
+     - off_stretch_c3_tt
+
+C1 removes most of the gap. Its latch adds about 3 fF of input gate to each pair output, which
+lengthens the mirror's time constant from 249 ps to 266 ps at tt (runs off_saop_base_tt_code3 and
+off_saop_c1_tt_code3), and it moves the mean trip point 11 mV closer to VREF. C2 meets 4 mV in this
+run, but the sigma of 40 samples is itself uncertain by about 11 %, so the margin of 0.3 mV is not
+shown. It doubles M1's gate capacitance on RBL from 24 fF to 45 fF at tt, takes M1 8 mV into triode
+at sf and code 0 (balanced operating point, run off_saop_c2_sf_code0), and moves the mean trip point
+6 mV further from VREF, which costs a stored 0 that much margin. Its stored 1 also arrives at LAT
+22 mV closer to VREF at tt, though not at ss (table below). C3 gains nothing over C2 within the
+sampling error and costs power. Its tail is 50 % larger, which adds about 17 uW at 20 MHz (an
+estimate from 16 sense amplifiers at 17 uA more for 3.5 ns a read, not simulated) and takes half as
+much channel charge again from VBN at every read.
+
+.. list-table:: Cost of the candidates in the whole macro, scratch runs on the schematic
+   :header-rows: 1
+
+   * - Candidate
+     - Power at tt (uW)
+     - Access at tt (ns)
+     - Access at ss (ns)
+     - Stored 1 at LAT, tt and ss (mV)
+   * - present
+     - 199.0
+     - 2.79
+     - 4.39
+     - 179, 128
+   * - C1
+     - 211.6
+     - 2.80
+     - 4.28
+     - 179, 127
+   * - C2
+     - not run
+     - 2.79
+     - 4.30
+     - 157, 129
+
+Power is the power bench with the candidate's sense amplifier (runs off_power_base_tt and
+off_power_c1_tt). Access and margin come from a scratch bench of two reads, word 1 and then word 0,
+so that every Q toggles. Access is CLK to Q at 90 % of its swing on the slowest bit, and the margin
+is the least RBL - VREF at LAT of the columns that hold a 1 (runs off_read_base_tt, off_read_c1_tt,
+off_read_c2_tt and the same names with ss). The access time barely moves, because LAT is set by
+the delay line. C1 costs 12.6 uW, which its larger latch nodes take at every read, and leaves 38 uW
+below the limit of 250 uW. Each pair of runs compared here was made on the same netlists, which
+other changes to the macro have since moved, so the columns are for comparison only.
+
+An earlier round of three candidates, run at the timing and equaliser before the read was retimed,
+pointed the same way: pair 20/0.5 gave 4.62 mV, latch inputs 4/1 on top of it 4.45 mV, and twelve
+tail units on top of that 3.81 mV (runs off_stretch_a1_tt, off_stretch_a2_tt and off_stretch_a3_tt).
+At that timing the mirror and the pair weighed more and the latch less.
+
+C1 is the cheap step and brings the binding row from 5.52 mV to 4.23 mV. Only C2 reaches the stretch
+row, and then without a margin that 40 samples can show, so the row stays missed on the present
+netlist.
 
 Headroom
 ~~~~~~~~
+
+At the balanced operating point of the present tail (both inputs at VREF, TAIL high, EQ low), M1's
+VDS exceeds its Vdsat by 317 mV at tt and code 3 and by 213 mV at tt and code 0, but by only 94 mV
+at sf, 1.62 V and -20 C and code 3, and by 3 mV at sf and code 0 (runs off_saop_base_tt_code3,
+off_saop_base_tt_code0, off_saop_base_sf_code3 and off_saop_base_sf_code0). Any change that lowers
+the diode node (more Vov3, a longer lvt mirror) or raises the common source (a wider pair) therefore
+puts M1 into triode at sf and code 0 first.
 
 The least VDS minus Vdsat during the 0.5 ns between EQ falling and LAT rising, with the bitline
 ramped from VDD to 80 mV either side of VREF, is shown below (mV). The side of the pair that loses
@@ -265,4 +478,7 @@ figure; their span over the reads was read from the waveforms of runs fourth_mac
 fourth_macro_ss (Design failures, "VBN dip from the foot switch"), and the tail's state shows in
 ``vds_cascode_mv`` and ``vds_source_mv``. The latch resolution at ff was not simulated on its own.
 Figures above that name no run (mirror settling, latch kickback, the ladder table and its settling)
-come from scratch decks of the first cut, which were not kept.
+come from scratch decks of the first cut, which were not kept. The operating points, device pairs,
+trip-point shifts, candidate sizings and their power and read runs of the offset sections used
+scratch decks and configurations that are not kept either. The candidates were run at tt alone, C2
+and C3 were not run through the power bench, and no candidate went through the macro bench.

@@ -72,8 +72,10 @@ Four details matter to a user of the macro:
   RBL does. A step inside the sense window moves both VREF and a floating RBL through their
   capacitance to the supply, by different amounts, so the bounce bench sweeps such steps across the
   window and holds the margin through them (rows supply_step_function and supply_step_margin).
-- REF and SLEEP are not registered. After a change of REF or a fall of SLEEP, wait 1 us before the
-  next access.
+- REF and SLEEP are not registered. After a fall of SLEEP, or a change of REF to codes 0 to 3,
+  wait 1 us before the next access. The 10 pF reference capacitor settles more slowly at code 7:
+  after 1 us VREF is within 9.6 mV of its tap at tt but 20 mV at ss (settle bench, run
+  fifth_settle), so give a change to code 7 a longer wait.
 
 ![One read at tt](doc/read_tt.png)
 
