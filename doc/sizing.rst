@@ -64,21 +64,22 @@ Mirror size and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 While TAIL is low the pair outputs float up to VDD, so at every read the mirror node must slew
-down by about half a volt with the tail current alone. A first cut with 20 um2 mirror devices
-(W 40 um, L 0.5 um) was still 40 mV from its final level when LAT rose, 2.1 ns after TAIL, and
-the mirror's own time constant was near 1 ns. We therefore keep the mirror at 5 um2 a device and
-take the lost mismatch back in the pair. Note that the threshold of pfet_01v8_lvt rises steeply with
-length in this PDK (0.65 V at 1 um against 0.48 V at 0.5 um for 20 uA at 1.62 V, typical), so a
-longer mirror device costs headroom as well as speed.
+down by about half a volt with the tail current alone, and its time constant grows with the mirror's
+gate area. A first cut with 20 um2 mirror devices (W 40 um, L 0.5 um) had not settled when LAT rose
+(Design failures, "Mirror too slow to settle"), so we keep the mirror at 5 um2 a device and take the
+lost mismatch back in the pair. A longer lvt device would also cost headroom, because the threshold
+of pfet_01v8_lvt rises steeply with length in this PDK.
 
 Latch kickback
 ~~~~~~~~~~~~~~
 
 When LAT rises, the latch input devices couple the same charge into both pair outputs. The diode
-node carries both mirror gates and the output node almost nothing, so the output node drops several
-times further, which moved the trip point by about +90 mV in the first cut. A dummy lvt device with
-the mirror's gate area is placed on the output node so that the kickback is common mode. It halves
-the pair's integrating gain before LAT, which was measured at about 3.2 with the dummy in place.
+node carries both mirror gates and the output node almost nothing, so without help the output node
+drops several times further and the trip point moves (Design failures, "Asymmetric latch
+kickback"). A dummy lvt device with the mirror's gate area is placed on the output node so that the
+kickback is common mode. It also loads the output, so the pair's integrating gain before LAT is only
+1.3 to 1.8 at the retimed edges (offset bench figure ``gain``, over the 40 samples of run
+off_offset_tt).
 
 Offset budget
 ~~~~~~~~~~~~~
@@ -332,62 +333,48 @@ off_saop_base_tt_code0, off_saop_base_sf_code3 and off_saop_base_sf_code0). Any 
 the diode node (more Vov3, a longer lvt mirror) or raises the common source (a wider pair) therefore
 puts M1 into triode at sf and code 0 first.
 
-The least VDS minus Vdsat during the 0.5 ns between EQ falling and LAT rising, with the bitline
-ramped from VDD to 80 mV either side of VREF, is shown below (mV). The side of the pair that loses
-the signal goes into triode at code 0, which keeps the decision right.
+During a read the pair is driven hard, and the side that wins the signal, which carries the tail
+current, pulls its output down towards the common source, so it is that side whose VDS shrinks. The
+timing bench prints the least VDS of each pair device, the tail cascode and the tail source with its
+foot, over the window from RWL rising to LAT, for the present tail on the extracted column:
 
-.. list-table:: Saturation margin at 1.62 V and -20 C
+.. list-table:: Least VDS from RWL to LAT (mV), timing bench on the extracted column
    :header-rows: 1
 
-   * - Corner, code, RBL - VREF at LAT
+   * - Corner (run)
      - M1
      - M2
-     - tail source
      - tail cascode
-   * - sf, 0, +80 mV
-     - -70
-     - 150
-     - 141
-     - 436
-   * - sf, 0, -80 mV
-     - 93
-     - -92
-     - 134
-     - 363
-   * - sf, 7, +80 mV
-     - 82
-     - 448
-     - 127
-     - 264
-   * - sf, 7, -80 mV
-     - 198
-     - 383
-     - 123
-     - 196
-   * - ss, 0, +80 mV
-     - -17
-     - 207
-     - 118
-     - 409
-   * - ss, 0, -80 mV
-     - 186
-     - -68
-     - 112
-     - 337
-   * - ss, 7, +80 mV
-     - 164
-     - 472
-     - 106
-     - 222
-   * - ss, 7, -80 mV
-     - 305
-     - 383
+     - tail source and foot
+   * - tt (fifth_vref_ext)
+     - 476
+     - 483
+     - 433
+     - 324
+   * - ss (fifth_vref_ext)
+     - 233
+     - 277
+     - 365
+     - 227
+   * - sf (fifth_vref_ext2)
+     - 110
      - 103
-     - 153
+     - 355
+     - 274
+   * - ff (fifth_vref_ext2)
+     - 670
+     - 678
+     - 492
+     - 435
+   * - fs (fifth_vref_ext_fs)
+     - 719
+     - 724
+     - 347
+     - 283
 
-These runs used the PDK's corner sections with their nominal resistors, and the first tail, gated
-at the cascode gate; they were not repeated for the foot-switched tail. The macro bench prints the
-least VDS in the sense window at every corner (``vds_m1_mv`` and the others) for the present tail.
+At sf the winning device is left with about 0.1 V, at the edge of triode. It still pulls its own
+output down, so the sign of the decision holds, and every read at sf was right. The macro bench prints the same
+figures over all its reads (``vds_m1_mv`` and the others).
 
 Bias
 ----
@@ -427,9 +414,9 @@ full 0.5 pF. There is no start-up circuit because nothing is self-biased.
 These were run with the PDK's nominal resistors. Under the sign-off corners the resistors move with
 ss and ff, and the tail current moves with them. The tail follows the bias branch, which follows VDD
 less VBN over the resistor. An earlier tail of one 4 um by 0.5 um device over a 0.5 um by 0.5 um
-diode, at the same nominal current, gave 25 to 46 uA over the five processes at 1.8 V (a scratch
-operating point of the bias and one sense amplifier, not kept), because narrow and wide devices
-shift their thresholds differently with the corner.
+diode, at the same nominal current, moved far more with the process (Design failures, "Tail ratio
+moved with the corner"), because narrow and wide devices shift their thresholds differently with
+the corner.
 
 Ladder
 ------
@@ -438,47 +425,49 @@ The ladder is 45 res_high_po units of 0.69 um by 7.4 um (4.0 kohm) from VDD to a
 4 um by 0.15 um, which a local inverter turns off in SLEEP. A static 3:8 decoder of NAND3 gates
 drives PMOS switches of 1 um by 0.15 um, so code k puts tap k+1 on VREF.
 
-VREF is decoupled by 5 pF of MIM (four 25 um by 25 um plates, m3_2 stacked over m3_1) to a plate
-node rather than to VSS. While PRE_B is low, six 10 um pfet_01v8 switches tie the plate to VDD, so
-VREF follows a supply step at once, as the precharged RBL does. When PRE_B rises the switches open
-and the plate floats on 9.5 pF of nfet_01v8 capacitance (twenty 10 um by 6 um devices) to VSS, so
-VREF then holds against VSS, as the floating RBL does. A MOS capacitor cannot stand in for the MIM,
-because only 0.04 to 0.32 V sits across it.
+VREF is decoupled by 10 pF of MIM (eight 25 um by 25 um plates, m3_2 stacked over m3_1) to a
+plate node rather than to VSS. While PRE_B is low, six 10 um pfet_01v8 switches tie the plate to
+VDD, so VREF follows a supply step at once, as the precharged RBL does. When PRE_B rises the
+switches open and the plate floats on about 28 pF of nfet_01v8 capacitance (sixty 10 um by 6 um
+devices, under the MIM) to VSS. A MOS capacitor cannot stand in for the MIM, because only 0.04 to
+0.32 V sits across it. A 2.8 um by 2.8 um MIM from TAIL to VREF gives back the charge that the 16
+common sources take through the pairs' gates as the tails turn on. With these, VREF at LAT stays
+within 7.2 to 10.5 mV of its tap over the corners on the extracted column, the worst on the
+all-zeros word (Design review, R17).
 
-.. list-table:: Ladder at tt, operating point
+The settle bench steps REF from 3 to 0 and then to 7, drops SLEEP, and reads after a planned wait of
+1 us each time. Every read was right at tt and ss, and 1 us after each change VREF was within these
+figures of its tap (run fifth_settle):
+
+.. list-table:: VREF against its tap 1 us after a change (settle bench)
    :header-rows: 1
 
-   * - Code
-     - VREF (V)
-     - Error against VDD - (k+1) VDD/45 (mV)
-   * - 0
-     - 1.7600
-     - 0.04
-   * - 3
-     - 1.6402
-     - 0.17
-   * - 7
-     - 1.4803
-     - 0.34
+   * - Change
+     - tt (mV)
+     - ss (mV)
+   * - code 3 to 0
+     - -2.9 to -2.5
+     - -2.7 to -2.3
+   * - code 0 to 7
+     - 8.6 to 9.6
+     - 18.9 to 20.0
+   * - SLEEP falls, code 3
+     - -2.4 to -2.2
+     - -1.1 to -1.0
 
-The error grows by about 0.04 mV a code at tt and stays under 0.4 mV at ss and ff. The ladder draws
-10.0 uA at tt. In a scratch transient of the ladder with its switched-plate decoupling, VREF was
-within 0.04 mV of its target 1 us after a step from code 3 to code 0, and within 0.95 mV (tt),
-1.11 mV (ss) and 1.07 mV (ff) 1 us after a step from code 0 to code 7. After SLEEP fell at code 7 it
-was within 1 mV after 852 to 863 ns.
+The 10 pF capacitor settles more slowly than the 5 pF of the first cut, so a change to code 7 needs
+a longer wait than 1 us at ss.
 
 What was not run
 ----------------
 
-The ladder settling and the headroom table were run at the corners named above only, in scratch
-decks, before the keep-alive device was added. The offset testbench was run at tt only, as its row
+The settle bench was run at tt and ss only. The offset testbench was run at tt only, as its row
 asks. The VREF dip from 16 pairs turning on together is seen only through the macro bench's
 ``vref_error_mv``. The bias lines VBN and VBC are saved by the macro bench but have no printed
 figure; their span over the reads was read from the waveforms of runs fourth_macro_tt and
 fourth_macro_ss (Design failures, "VBN dip from the foot switch"), and the tail's state shows in
 ``vds_cascode_mv`` and ``vds_source_mv``. The latch resolution at ff was not simulated on its own.
-Figures above that name no run (mirror settling, latch kickback, the ladder table and its settling)
-come from scratch decks of the first cut, which were not kept. The operating points, device pairs,
+The operating points, device pairs,
 trip-point shifts, candidate sizings and their power and read runs of the offset sections used
 scratch decks and configurations that are not kept either. The candidates were run at tt alone, C2
 and C3 were not run through the power bench, and no candidate went through the macro bench.
