@@ -12,6 +12,8 @@ ROW_WIRE_FF = 12
 SPINE_WIRE_FF = 12
 VREF_WIRE_FF = 15
 DATA_WIRE_FF = 8
+# MIM from TAIL to VREF that gives back the charge the 16 common sources take as the tails turn on
+TAIL_COMPENSATION = "sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8"
 
 
 def bus(name, count):
@@ -50,7 +52,7 @@ def text():
     lines += [f"cw_vref VREF VSS {VREF_WIRE_FF}f", ""]
     lines += ["* The 16 common sources fall as the tails turn on and pull charge from VREF through the pairs'",
               "* gates. TAIL rises by VDD at the same moment, so this capacitor gives the charge back.",
-              "xtail_compensation TAIL VREF sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8", "", ".ends hinread"]
+              f"xtail_compensation TAIL VREF {TAIL_COMPENSATION}", "", ".ends hinread"]
     return "\n".join(lines) + "\n"
 
 
