@@ -1,10 +1,10 @@
 # hinread: generated netlists, tables, tests and sign-off
 PYTHON ?= python3
 CONFIG := signoff/hinread.toml
-# A whole-macro ngspice run holds about 3.3 GB and a column run 1.6 GB. Both configurations run at
-# once, five macro-size runs beside two column runs, which keeps within a 24 GB machine.
+# A whole-macro run on the extracted column holds about 3.9 GB and a column run 1.6 GB, so the two
+# configurations run one after the other: six column runs at once, then five macro-size runs.
 JOBS ?= 5
-COLUMN_JOBS ?= 2
+COLUMN_JOBS ?= 6
 
 .PHONY: test pytest signoff signoff-macro signoff-column pending netlists tables checkerboard settle corners crossings timing
 
@@ -15,7 +15,7 @@ pytest:
 
 signoff: layout
 	mkdir -p build
-	$(MAKE) --no-print-directory -j 2 signoff-macro signoff-column
+	$(MAKE) --no-print-directory signoff-column signoff-macro
 	@echo "== signoff/hinread_column.toml"; cat build/signoff_column.log
 	@echo "== signoff/hinread.toml"; cat build/signoff.log
 	grep -q '^SIGNOFF \(PASS\|OPEN\)' build/signoff_column.log
