@@ -70,7 +70,8 @@ crossings: layout
 	    signoff sim signoff/hinread_column.toml column --corner $$2 --at $$3 --samples 0 -j 1 --out build/runs/crossing_column_$$1 || echo "crossing $$1: a run failed"; \
 	done
 	signoff sim crossings/hinread_crossings.toml timing --samples 0 -j 1 --out build/runs/crossing_timing_passives
-	signoff sim crossings/hinread_crossings.toml offset snm --samples 10 -j 2 --out build/runs/crossing_cells_passives
+	signoff sim crossings/hinread_crossings.toml offset snm --corner ss_lowrc --samples 10 -j 2 --out build/runs/crossing_cells_passives
+	signoff sim crossings/hinread_crossings.toml offset snm --corner ff_highrc --samples 10 -j 2 --out build/runs/crossing_cells_passives_ff
 	signoff sim crossings/hinread_column_crossings.toml column --corner ss_lowrc,ff_highrc -j 1 --out build/runs/crossing_column_passives
 
 timing:

@@ -143,14 +143,26 @@ corner.
        coupling MIM doubled to 10 pF, 9.4 mV (run fifth_vrefA2_tt); (3) with both, a 2.8 um by 2.8 um
        MIM from TAIL to VREF, which gives back the charge that the falling common sources take,
        5.9 mV on the schematic (run fifth_vrefA3_tt). The third is built. On the extracted column
-       it leaves 8.5 mV (tt), 7.2 mV (ss), 10.0 mV (sf) and 10.5 mV (ff) (runs fifth_vref_ext,
-       fifth_vref_ext2), all on the all-zeros word, where the steering of 16 pairs remains. The row
-       vref_droop (10 mV) stays open at sf and ff with these figures, and the model must carry the
-       measured droop. The coupling capacitor and plate cost about 2,500 um2 more MIM, and VREF
+       the macro bench, which judges the row, gives 8.1 mV (tt), 6.6 mV (ss), 9.0 mV (sf), 9.97 mV
+       (ff) and 6.6 mV (fs) (runs fifth_macro_C), so the row is met, but with 0.03 mV to spare at ff.
+       The timing bench's all-zeros word, where the steering of 16 pairs remains, gives 10.0 mV (sf)
+       and 10.5 mV (ff) (run fifth_vref_ext2), and the crossing at ff, 1.98 V and -20 C 10.4 mV, so the
+       model must carry the measured droop. The coupling capacitor and plate cost about 2,500 um2 more MIM, and VREF
        settles more slowly: 1 us after a change to code 7 it is within 9.6 mV of its tap at tt but
        20 mV at ss, where it was within 10 mV before (settle bench, run fifth_settle). Every read
        after the wait was right.
      - Project row vref_droop (macro bench), and the settle bench for the slower settling.
+   * - R18
+     - The offset budget predated the present tail and set the geometry terms to zero, and the
+       offset bench raised RWL 0.5 ns after TAIL where the macro takes 0.8 to 0.9 ns.
+     - minor
+     - The budget is worked at the present operating point (17.6 uA a side, Vov1 112 mV, Vov3
+       207 mV) with the threshold and current-factor mismatch of pair and mirror measured from
+       fixed-seed pairs of each device, and with the weight that the bench gives each share. It
+       gives 5.71 mV against the bench's 5.52 mV (3 % apart). The bench takes its edges from the
+       retimed macro at tt (doc/timing.rst). Three candidates for the 4 mV stretch row are recorded
+       in the sizing note; none is built.
+     - Row offset_sigma (40 samples, run off_offset_tt), tests of tools/offset_budget.py.
    * - R19
      - The in-window supply step landed 1.2 ns after CLK, mostly before PRE_B rose at ss, and never
        on the all-ones word.
@@ -173,4 +185,35 @@ corner.
        bench. The default step is kept: every error it makes lies on the side of the limit
        (longer access and write, smaller margin). Listed in ``signoff/pending`` as time_step.
      - This table and the pending row.
+   * - R21
+     - Text that no longer held: the headroom note said the losing side of the pair goes into
+       triode while its table showed the winning M1 at 51 mV; the README said VREF holds through a
+       step inside the window as the floating RBL does, while in the bounce run at sf RBL fell
+       95 mV and VREF 72 mV; several figures of the sizing note came from decks that were not kept.
+     - minor
+     - The headroom note now says that the winning side's VDS shrinks and gives the least VDS of
+       each device from the timing bench on the extracted column. The README says that a step in the
+       window moves both inputs by different amounts and points to the bounce rows. Figures from
+       decks that were not kept are removed or replaced by kept runs.
+     - doc/sizing.rst, README.
+   * - R22
+     - Standby current was 17.6 uA at ff and 85 C against the 1 uA stretch row, not split by block.
+     - minor
+     - Split from one leakage run at ff (bench/leakage_split.sp, run off_leakage_split_ff): row
+       decoder 6.4 uA, control 5.3 uA, sense amplifiers and precharge 3.9 uA, output latches 1.0 uA,
+       cells 0.95 uA, ladder and bias 0.37 uA, write drivers 0.30 uA, 18.3 uA in all. Nearly all of it
+       is pfet_01v8 of 0.15 um length sitting off. doc/standby.rst says what would reach 1 uA; nothing
+       is changed yet.
+     - Stretch row standby_leakage; the split bench runs by hand.
+   * - R23
+     - In a drawn array a stored-1 RBL floats beside columns whose RBLs fall 1.6 V about 0.8 ns
+       before LAT. With 50 to 80 fF on RBL each fF of coupling costs 20 to 32 mV, and a column
+       extracted alone carries none of it.
+     - serious
+     - Every RBL runs inside its own column between WBLB and a VSS line, and the sense amplifier's
+       edge tracks carry VREF or a supply. Three abutted columns extracted together put 0.042 fF
+       (left) and 0.164 fF (right) between the middle RBL and the other columns, under the
+       0.5 fF budget (``make neighbours``, doc/layout.rst).
+     - ``make neighbours``, and the checkerboard read with the victim in the middle at sf
+       (doc/layout.rst, "Neighbour read").
 

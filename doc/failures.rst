@@ -103,7 +103,8 @@ took 1 mV off (run fifth_vrefA1); doubling the coupling capacitor as well gave 9
 schematic (run fifth_vrefA2_tt); a 2.8 um by 2.8 um MIM from TAIL to VREF, which gives back the
 charge that the falling common sources take, gave 5.9 mV (run fifth_vrefA3_tt). With all three, the
 extracted column leaves 7.2 to 10.5 mV over the corners (runs fifth_vref_ext, fifth_vref_ext2,
-fifth_vref_ext_fs), still above 10 mV at sf and ff on the all-zeros word.
+fifth_vref_ext_fs) on the timing bench, still above 10 mV at sf and ff on its all-zeros word. The
+macro bench, which judges the row, gives 9.97 mV at its worst corner, ff (run fifth_macro_ff).
 
 Control
 -------

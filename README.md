@@ -28,27 +28,36 @@ screens read margin on every column in production test.
 
 ## Results
 
-Figures from single-bench runs of `signoff sim signoff/hinread.toml BENCH --corner C` on the
-schematic with estimated wire loads, run name in brackets (runs of 2026-12-25, not committed). The
-column is not drawn yet, so no row is judged on extracted netlists. `signoff/pending` lists every
-row not met and every part not built.
+Figures from single-bench runs of `signoff sim CONFIG BENCH --corner C --out build/runs/RUN`, run
+name in brackets (runs of 2026-12-25, not committed). "Extracted" means the macro or column with the
+drawn column's capacitance-only extracted netlist, which replaces its estimated wire loads; the rest
+of the macro stays on its schematic with estimated wire loads. `signoff/pending` lists every row not
+met and every part not built. The timing of a read, edge by edge, is in `doc/timing.rst`.
 
-| Row | Limit | tt | Worst corner | Met |
-|---|---|---|---|---|
-| function_typical (read errors, checkerboard and inverse) | 0 bits at tt | 0 (fourth_macro_tt) | - | yes |
-| function (read errors) | 0 bits | 0 | 0 at every corner (fourth_macro_C) | yes |
-| read_access | at most 6 ns | 3.53 ns | 5.46 ns at ss (fourth_macro_ss) | yes |
-| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | 168.5 mV | 136.9 mV at sf (fourth_macro_sf) | yes |
-| write_time | at most 1.5 ns | 0.138 ns | 0.217 ns at ss (fourth_macro_ss) | yes |
-| offset_sigma | at most 6 mV, tt | 5.08 mV, 40 samples (fourth_offset_tt) | - | yes |
-| hold_snm | at least 300 mV | 644 mV, least of 30 samples (fourth_snm_tt) | 513 mV at sf (fourth_snm_sf) | yes |
-| power | at most 250 uW, tt | 205 uW (fourth_power_tt) | - | yes |
-| supply_step_function (project's row) | 0 bits | 0 (fourth_bounce_tt) | 0 at every corner (fourth_bounce_C) | yes |
-| supply_step_margin (project's row) | at least 80 mV | 159.9 mV | 107.4 mV at sf (fourth_bounce_sf) | yes |
-| standby_leakage (stretch) | at most 1 uA, ff | - | 17.6 uA at ff (fourth_leakage_ff) | no, pending |
-| offset_sigma_stretch (stretch) | at most 4 mV, tt | 5.08 mV (fourth_offset_tt) | - | no, pending |
-| column_area (stretch) | reported | not drawn | - | pending |
-| model_agreement, window_match, sequencer_* | - | not built | - | pending |
+| Row | Limit | View | tt | Worst corner | Met |
+|---|---|---|---|---|---|
+| function_typical, function (read errors) | 0 bits | extracted | 0 (fifth_macro_tt) | 0 at every corner (fifth_macro_C) | yes |
+| read_access | at most 6 ns | extracted | 2.98 ns | 4.81 ns at ss (fifth_macro_ss) | yes |
+| read_access, schematic | target 4.5 ns at ss | schematic | 2.82 ns | 4.42 ns at ss (timing bench, fifth_timing2) | yes |
+| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 152.6 mV | 120.2 mV at ss (fifth_macro_ss) | yes |
+| write_time | at most 1.5 ns | extracted | 0.198 ns | 0.312 ns at ss (fifth_macro_ss) | yes |
+| column_sense_margin (column alone) | at least 80 mV | extracted | 140.3 mV (fifth_column_rest) | 124.1 mV at sf (fifth_column_sf) | yes |
+| offset_sigma | at most 6 mV, tt | schematic | 5.52 mV, 40 samples (off_offset_tt) | - | yes |
+| hold_snm | at least 300 mV | schematic | 644 mV, least of 30 samples (fourth_snm_tt) | 513 mV at sf (fourth_snm_sf) | yes |
+| power | at most 250 uW, tt | extracted | 223.4 uW (fifth_power_tt) | - | yes |
+| vref_droop (project's row) | at most 10 mV | extracted | 8.1 mV (fifth_macro_tt) | 9.97 mV at ff (fifth_macro_ff) | yes, with 0.03 mV to spare |
+| equaliser_residual (project's row) | at most 30 mV | extracted | 9.4 mV (fifth_macro_tt) | 25.5 mV at sf (fifth_macro_sf) | yes |
+| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | judged in CI | 0 bits and 136.3 mV at ss, before the last reference change (fifth_ext_bounce_ss) | see CI |
+| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | judged in CI | see CI |
+| standby_leakage (stretch) | at most 1 uA, ff | schematic | - | 18.3 uA at ff (off_leakage_split_ff) | no, pending |
+| offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.52 mV (off_offset_tt) | - | no, pending |
+| column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (lay_check) | - | reported |
+| model_agreement, window_match, sequencer_* | - | - | not built | - | pending |
+
+The column is drawn by `layout/column.py` (`make layout`, doc/layout.rst), passes Magic's and the
+kit's KLayout DRC and netgen's LVS under `signoff run signoff/hinread_column.toml`, and each RBL is
+shielded inside its own column. Each block's shortest bench was also run at the crossings of supply,
+temperature and passives (`make crossings`, doc/crossings.rst).
 
 ## How a read works
 
@@ -105,9 +114,11 @@ pending list):
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file; `hinread.spice` is the top level, typed out by `tools/gen_top.py` |
-| bench/ | ngspice decks; the whole-macro decks are typed out by `tools/gen_benches.py` |
+| bench/ | ngspice decks; the whole-macro decks are typed out by `tools/gen_benches.py`, the column bench by `tools/gen_column_bench.py` |
 | tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro and noise-margin measurements (`measure.py`, `snm.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`) |
 | tables/ | tables written by `tools/gmid_tables.py` (`make tables`) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing note, design review, design failures, the read plot |
+| layout/ | the gdstk script of the drawn column, its picture and the abutted-column extraction |
+| crossings/ | configurations for the passives crossings, outside CI |
+| signoff/ | the two sign-off configurations (macro and drawn column), the locked limits and the pending list |
+| doc/ | sizing note, read timing, layout, column bench, crossings, standby current, design review, design failures, plots |
 | tests/ | pytest suite; `cases/` holds inputs written for it |
