@@ -47,7 +47,7 @@ met and every part not built. The timing of a read, edge by edge, is in `doc/tim
 | power | at most 250 uW, tt | extracted | 223.4 uW (fifth_power_tt) | - | yes |
 | vref_droop (project's row) | at most 10 mV | extracted | 8.1 mV (fifth_macro_tt) | 9.97 mV at ff (fifth_macro_ff) | yes, with 0.03 mV to spare |
 | equaliser_residual (project's row) | at most 30 mV | extracted | 9.4 mV (fifth_macro_tt) | 25.5 mV at sf (fifth_macro_sf) | yes |
-| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | judged in CI | 0 bits and 136.3 mV at ss, before the last reference change (fifth_ext_bounce_ss) | see CI |
+| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | run in CI only | 0 bits and 125.5 mV at ss (fifth_bounce_ss), 0 bits and 130.9 mV at sf (fifth_bounce_sf); tt, ff and fs run in CI only | yes at ss and sf |
 | column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | judged in CI | see CI |
 | standby_leakage (stretch) | at most 1 uA, ff | schematic | - | 18.3 uA at ff (off_leakage_split_ff) | no, pending |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.52 mV (off_offset_tt) | - | no, pending |
