@@ -88,8 +88,8 @@ Four details matter to a user of the macro:
 
 ![One read at tt](doc/read_tt.png)
 
-The plot is the first checkerboard read of word 0 at tt (macro bench, run fourth_macro_tt), drawn
-by `tools/plot_read.py` from the run's waveforms.
+The plot is the first checkerboard read of word 0 at tt on the extracted column (macro bench, run
+fifth_macro_tt), drawn by `tools/plot_read.py` from the run's waveforms.
 
 ## On a fresh machine
 
