@@ -78,11 +78,14 @@ timing:
 	signoff sim $(CONFIG) timing --corner tt,ss,ff -j 3 --out build/runs/timing
 
 # The middle column of three drawn columns read beside neighbours holding the opposite bit, at sf and
-# outside CI, printed against the column bench at the same corner. Results go in doc/layout.rst.
+# outside CI, printed against the same row without the capacitance between columns and against the
+# column bench at the same corner. Results go in doc/layout.rst.
 .PHONY: neighbours-read
 neighbours-read: neighbours
 	$(PYTHON) tools/gen_neighbour_bench.py wrap
 	signoff sim crossings/hinread_neighbours.toml neighbours --corner sf -j 1 --out build/runs/nb_neighbours_sf
+	signoff sim crossings/hinread_neighbours.toml neighbours -D row=neighbour_row_uncoupled --corner sf -j 1 \
+		--out build/runs/nb_uncoupled_sf
 	signoff sim signoff/hinread_column.toml column --corner sf --samples 0 -j 1 --out build/runs/nb_column_sf
 	$(PYTHON) tools/gen_neighbour_bench.py compare build/runs/nb_neighbours_sf/spec/neighbours/sf/post.log \
-		build/runs/nb_column_sf/spec/column/sf/post.log
+		build/runs/nb_uncoupled_sf/spec/neighbours/sf/post.log build/runs/nb_column_sf/spec/column/sf/post.log

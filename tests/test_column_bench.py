@@ -13,31 +13,27 @@ def test_committed_deck_matches_its_generator():
 
 
 def stored_levels(timing):
-    """The data of every word before each cycle, from the initial levels and the writes."""
-    stored = dict(enumerate(gen_column_bench.INITIAL))
+    """The data of every written word before each cycle."""
+    stored = {}
     for cycle in timing.cycles:
         yield cycle, dict(stored)
         if cycle.kind == "write":
             stored[cycle.address] = cycle.data
 
 
-def test_every_cell_starts_known_and_reads_return_what_is_stored():
+def test_every_cell_is_written_before_the_first_read_and_reads_return_what_is_stored():
     timing, reads = gen_column_bench.schedule()
-    assert len(gen_column_bench.INITIAL) == gen_column_bench.WORDS
     for cycle, stored in stored_levels(timing):
         if cycle.kind == "read":
+            assert len(stored) == gen_column_bench.WORDS
             assert stored[cycle.address] == cycle.data
-    assert sum(cycle.kind == "write" for cycle in timing.cycles) >= 2
+    assert ".ic" not in gen_column_bench.deck()
 
 
-def test_initial_levels_set_both_nodes_of_every_cell():
-    lines = gen_column_bench.initial_levels()
-    for word, data in enumerate(gen_column_bench.INITIAL):
-        line = next(line for line in lines if f"xcell{word}." in line)
-        high = "q" if data else "qb"
-        low = "qb" if data else "q"
-        assert f"v(xcol.xcell{word}.{high})={gen_column_bench.INITIAL_HIGH}" in line
-        assert f"v(xcol.xcell{word}.{low})=0" in line
+def test_lone_one_is_read_after_idle_cycles():
+    timing, reads = gen_column_bench.schedule()
+    entry = next(entry for entry in reads if entry.case == "one_among_zeros")
+    assert [cycle.kind for cycle in timing.cycles[entry.cycle - 2:entry.cycle]] == ["idle", "idle"]
 
 
 def test_worst_stored_one_holds_the_rest_of_the_column_at_zero():

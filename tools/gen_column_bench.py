@@ -27,22 +27,24 @@ class Read:
     odd: int
 
 
-# Levels set on the cells by .ic before the first step, a lone 1 in word 0: the worst case for a
-# stored 1, whose bitline leaks through the 15 read ports of stored 0s. Writing all 16 words first
-# made one run four times as long.
-INITIAL = tuple(int(word == 0) for word in range(WORDS))
-# An initial level safely on the 1 side at every corner's supply; the cell restores its own rail
-INITIAL_HIGH = 1.5
+# Data written to every word before the first read, a lone 1 in word 0: the worst case for a stored
+# 1, whose bitline leaks through the 15 read ports of stored 0s. Setting the cells by .ic instead
+# made a run a third as long, but the levels are lost whenever the operating point fails (about
+# one mismatch sample in 20), and a read then returns whatever the cell came up as.
+FILL = tuple(int(word == 0) for word in range(WORDS))
 
 
 def schedule():
     """The cycles and, for each read, its case and the data of the load columns.
 
-    The cells start as INITIAL. The lone 1 is read among zeros, then a 0 among zeros, then word 1 is
-    written to 1 and word 0 to 0 through the column's write port and each is read back, so Q changes
-    at every read.
+    Every word is written with FILL and two idle cycles follow, because a stored 1 read after idle
+    cycles has less margin on the extracted column than one read right after another access. The
+    lone 1 is read among zeros, then a 0 among zeros, then word 1 is written to 1 and word 0 to 0
+    and each is read back, so Q changes at every read.
     """
     cycles = [Cycle("idle")] * 2
+    cycles += [Cycle("write", word, data) for word, data in enumerate(FILL)]
+    cycles += [Cycle("idle")] * 2
     reads = []
 
     def read(word, data, case, even, odd):
@@ -56,15 +58,6 @@ def schedule():
     cycles.append(Cycle("write", 0, 0))
     read(0, 0, "written_zero", 0, 1)
     return Schedule("column", 20e-9, tuple(cycles), 11e-9), tuple(reads)
-
-
-def initial_levels():
-    """.ic lines that give every cell of the column under test its INITIAL level."""
-    lines = ["* initial data of the column under test, a lone 1 in word 0"]
-    for word, data in enumerate(INITIAL):
-        high, low = ("q", "qb") if data else ("qb", "q")
-        lines.append(f".ic v(xcol.xcell{word}.{high})={INITIAL_HIGH} v(xcol.xcell{word}.{low})=0")
-    return lines
 
 
 def load_data_sources(timing, reads):
@@ -177,7 +170,7 @@ def deck():
     lines += load_column(rows) + [""]
     lines += gen_benches.supply(timing) + [""] + gen_benches.input_sources(timing) + [""]
     lines += gen_benches.static_pins(timing.settings) + [""] + load_data_sources(timing, reads) + [""]
-    lines += circuit(rows) + [""] + initial_levels()
+    lines += circuit(rows)
     lines += ["", "* 1 ns output step, which also caps the internal step between edges",
               f".tran 1n {timing.stop:.4e}", "",
               ".control", f"save {nodes}", "run", "set filetype=binary", f"write column.raw {nodes}", ".endc", ".end"]
