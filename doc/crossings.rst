@@ -69,7 +69,9 @@ reads (timing and column) or over the samples (offset, noise margin).
 
 Runs: crossing_timing_ss_hot, crossing_timing_ff_cold, crossing_timing_ff_low for the timing
 bench, crossing_column_* for the column bench and crossing_cells_* for the offset and noise-margin
-benches.
+benches. The column bench runs here were made with an earlier version of that bench, which set the
+cells by ``.ic`` instead of writing all 16 words first (Column testbench); the present version was
+not run at the crossings.
 
 .. list-table:: Passives against transistors (crossing configurations)
    :header-rows: 1

@@ -41,14 +41,14 @@ met and every part not built. The timing of a read, edge by edge, is in `doc/tim
 | read_access, schematic | target 4.5 ns at ss | schematic | 2.82 ns | 4.42 ns at ss (timing bench, fifth_timing2) | yes |
 | sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 152.6 mV | 120.2 mV at ss (fifth_macro_ss) | yes |
 | write_time | at most 1.5 ns | extracted | 0.198 ns | 0.312 ns at ss (fifth_macro_ss) | yes |
-| column_sense_margin (column alone) | at least 80 mV | extracted | 140.3 mV (fifth_column_rest) | 124.1 mV at sf (fifth_column_sf) | yes |
+| column_sense_margin (column alone) | at least 80 mV | extracted | 156.5 mV (col_w_column_tt) | 114.9 mV at ss (col_w_column_ss) | yes |
 | offset_sigma | at most 6 mV, tt | schematic | 5.52 mV, 40 samples (off_offset_tt) | - | yes |
 | hold_snm | at least 300 mV | schematic | 644 mV, least of 30 samples (fourth_snm_tt) | 513 mV at sf (fourth_snm_sf) | yes |
 | power | at most 250 uW, tt | extracted | 223.4 uW (fifth_power_tt) | - | yes |
 | vref_droop (project's row) | at most 10 mV | extracted | 8.1 mV (fifth_macro_tt) | 9.97 mV at ff (fifth_macro_ff) | yes, with 0.03 mV to spare |
 | equaliser_residual (project's row) | at most 30 mV | extracted | 9.4 mV (fifth_macro_tt) | 25.5 mV at sf (fifth_macro_sf) | yes |
 | supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | run in CI only | 0 bits and 125.5 mV at ss (fifth_bounce_ss), 0 bits and 130.9 mV at sf (fifth_bounce_sf); tt, ff and fs run in CI only | yes at ss and sf |
-| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | judged in CI | see CI |
+| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | at sf 0 bits and 118.9 mV, least of 20 samples (col_w_column_mismatch); ss run in CI only | yes at sf |
 | standby_leakage (stretch) | at most 1 uA, ff | schematic | - | 18.3 uA at ff (off_leakage_split_ff) | no, pending |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.52 mV (off_offset_tt) | - | no, pending |
 | column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (lay_check) | - | reported |
