@@ -103,6 +103,14 @@ but the levels are lost whenever the operating point fails. Of 31 mismatch sampl
 (run ``col_ic_column_mismatch``) one failed its operating point (sf, sample 8). Cell 1 came up
 holding a 1, and its read as a 0 was counted as an error with a margin of -154 mV.
 
+Writing the cells does not make the operating point itself reliable. With the write-first pattern
+one of the 34 samples run (sf, sample 16, run ``col_w_column_mismatch``) failed every stepping
+method of ngspice and produced no waveform at all. The deck therefore sets ``rshunt=1e12``, a 1 Tohm
+shunt from every node to ground, the same size as the default gmin, and that sample then converges
+at the first try (scratch run ``op_rshunt`` in ``build/col_scratch``). The shunt moved the lone 1 by
+at most 4.2 mV and the written 1 by at most 2.4 mV (runs ``col_r_column_C`` against
+``col_w_column_C``).
+
 Figures
 -------
 
@@ -157,7 +165,7 @@ Each run is ``signoff sim signoff/hinread_column.toml column --corner C --sample
 bitline is fully discharged by LAT at every corner, so that margin is far above the limit and only
 its least value is given. CPU is the whole ``signoff sim`` command.
 
-.. list-table:: Extracted column (runs ``col_w_column_C``)
+.. list-table:: Extracted column (runs ``col_r_column_C``)
    :header-rows: 1
 
    * - Corner
@@ -168,54 +176,54 @@ its least value is given. CPU is the whole ``signoff sim`` command.
      - VREF droop (mV)
      - CPU (s)
    * - tt
-     - 156.5
+     - 160.8
      - 158.6
-     - 1490.7
+     - 1495.7
      - 0
      - 1.9
-     - 113
+     - 145
    * - ss
-     - 114.9
-     - 142.2
-     - 1359.4
+     - 118.6
+     - 142.3
+     - 1353.3
      - 0
      - 1.7
-     - 117
+     - 137
    * - ff
-     - 174.2
-     - 202.3
-     - 1627.9
+     - 172.8
+     - 199.9
+     - 1626.6
      - 0
      - 2.3
-     - 116
+     - 145
    * - sf
-     - 129.9
-     - 150.6
-     - 1460.5
+     - 130.6
+     - 150.7
+     - 1460.6
      - 0
-     - 3.4
-     - 131
+     - 3.5
+     - 146
    * - fs
-     - 134.9
+     - 135.7
      - 151.7
-     - 1150.0
+     - 1153.1
      - 0
      - 1.6
-     - 107
+     - 132
 
-SCHEMATIC
+The least stored-1 margin on the extracted column is 118.6 mV at ss, against 80 mV, and no read
+was wrong at any corner. The schematic was not run with the final deck. With the ``.ic`` version
+of the deck it gave 114.6 mV at sf and 159.5 to 241.8 mV at the other corners (runs
+``col_ic_sch_column_C``). The schematic has had no wire load on RBL since the column was drawn.
 
-The least stored-1 margin on the extracted column is 114.9 mV at ss, against 80 mV, and no read
-was wrong at any corner. The schematic has had no wire load on RBL since the column was drawn.
-
-On the extracted column the lone 1 (word 0, read after idle cycles) came out 17 to 28 mV below the
-written 1 (word 1, read right after a write) at every corner but tt, where the two agree within
-2 mV. The difference is in RBL, not in VREF, which is within 1 mV of its tap at LAT in both reads.
-At ss RBL sits 27 mV below VDD at LAT in the first and 3 mV below in the second, and at ff it sits
-1 mV and 24 mV above VDD, pushed up by the edges that couple onto the floating bitline. Which of
-the row, the idle time before the read or the write just before it makes the difference has not
-been separated yet. Note that the extraction puts 4.9 fF of wiring between RBL and WBLB and 1.36 fF
-between RBL and the mirror's diode node (``xsa_diode``).
+On the extracted column the lone 1 (word 0, read after idle cycles) came out 16 to 27 mV below the
+written 1 (word 1, read right after a write) at every corner but tt, where it is 2 mV above. The
+difference is in RBL, not in VREF, which is within 2 mV of its tap at LAT in both reads. At ss RBL
+sits 23 mV below VDD at LAT in the first read and 3 mV below in the second, and at ff it sits at
+VDD in the first and 22 mV above in the second, pushed up by the edges that couple onto the
+floating bitline. Which of the row, the idle time before the read or the write just before it
+makes the difference has not been separated yet. Note that the extraction puts 4.9 fF of wiring
+between RBL and WBLB and 1.36 fF between RBL and the mirror's diode node (``xsa_diode``).
 
 MISMATCH
 
@@ -223,11 +231,11 @@ Earlier versions
 ----------------
 
 The first version of the deck wrote all 16 words, then read a 0 among 15 ones (the stored-0 worst
-case) and a checkerboard as well, in 37 cycles, every read right after another read. It ran on the
-netlists of that time, before the TAIL-to-VREF capacitor and the larger reference decoupling. On
-the extracted column it gave a least stored-1 margin of 149.7 mV (ss) and a least stored-0 margin
-of 1086.4 mV (fs), with no errors and at most 9.3 mV of VREF droop (runs ``col_ext_column_C``).
-A 0 among ones never came within 1 V of the limit, so the present pattern leaves it out.
+case) and a checkerboard as well, in 37 cycles, and read every 1 right after another read. It ran on
+the netlists of that time, before the TAIL-to-VREF capacitor and the larger reference decoupling. On
+the extracted column it gave a least stored-1 margin of 149.7 mV (ss) and a least stored-0 margin of
+1086.4 mV (fs), with no errors and at most 9.3 mV of VREF droop (runs ``col_ext_column_C``). A 0
+among ones never came within 1 V of the limit, so the present pattern leaves it out.
 
 The ``.ic`` version described above gave 124.1 mV at sf as its least stored-1 margin on the
 extracted column (runs ``col_ic_column_C``).
@@ -235,7 +243,7 @@ extracted column (runs ``col_ic_column_C``).
 Cost
 ----
 
-A run costs 107 to 131 s of CPU on the extracted column (table above), against the 40 s we aimed
+A run costs 132 to 146 s of CPU on the extracted column (table above), against the 40 s we aimed
 for, and the configuration makes 45 runs (five corners and 40 mismatch samples). The deck holds
 about 1,900 kit transistors: 628 in the control block, 312 in the decoder, 525 in the 15 load sense
 amplifiers and the rest in the column, ladder, bias and loads. ngspice expands the kit's device

@@ -174,3 +174,59 @@ sit on VBN. In run ``lay_fault`` (``--only faults,drc,lvs``) LVS refuses it: "th
 are shorted".
 
 Density rules and antennas are not checked by the sign-off command and were not run.
+
+Neighbour read
+--------------
+
+``make neighbours-read`` reads the middle column of the extracted three-column row at sf (1.62 V,
+-20 C) with the checkerboard in every word, so the middle column reads a stored 1 while both
+neighbours' RBLs fall and a stored 0 while both stay high. ``tools/gen_neighbour_bench.py wrap``
+turns ``build/neighbours/neighbours.spice`` into the subcircuit ``neighbour_row``, with WBL, WBLB,
+OUTP and OUTN once for each column (``L_``, ``M_``, ``R_``) and every shared net once under its bare
+name. It stops if a port is missing or is found under more than one column's name. It also writes
+``neighbour_row_uncoupled.spice``, the same row with every capacitor between two columns left out
+(3.768 fF), which is the reference for the cost of the coupling.
+
+The bench, ``bench/neighbours.sp`` in ``crossings/hinread_neighbours.toml``, is the column bench with
+the row in place of the single column. Each of the three columns has its own write driver (D0 to D2)
+and output latch with 20 fF on Q, and the other 13 columns are the column bench's load columns. All
+16 words are written, then words 14 and 0 (middle column 0) and 1 and 15 (middle column 1) are read.
+The row is the extracted netlist; the control, decoder, ladder, bias, drivers, latches and load
+columns are schematics.
+
+.. list-table:: Middle column at sf, least margin of the two reads of each state, no mismatch
+   :header-rows: 1
+
+   * - Case
+     - Stored 1, mV
+     - Stored 0, mV
+     - Errors
+     - Run
+   * - beside the drawn neighbours
+     - 146.89
+     - 1464.9
+     - 0
+     - ``nb_neighbours_sf``
+   * - same row, no capacitance between columns
+     - 150.76
+     - 1465.2
+     - 0
+     - ``nb_uncoupled_sf``
+
+The coupling costs a stored 1 3.9 mV at word 1 (146.89 against 150.81 mV) and 3.5 mV at word 15
+(147.26 against 150.76 mV). A stored 0 loses 0.3 mV. The neighbours' RBLs had fallen by at least
+1613 mV at LAT, and every bit of the three columns was read right.
+
+The configuration runs ngspice with reltol=1e-4 because the default of 1e-3 is too coarse for a
+floating RBL. At the default, the stored 1 of word 1 in the uncoupled row read 140.79 mV in one
+extraction and 138.63 mV in another that differed only in the order of the capacitor cards, against
+150.81 mV at 1e-4. At 1e-4 the coupled row gave the same margins to 0.01 mV with its cards in
+reverse order (run ``nb_tol_rev_sf``).
+
+The column bench at sf (run ``nb_column_sf``, default reltol) gives 124.09 mV for a stored 1 and
+1461.2 mV for a stored 0. Its stored 1 is the lone 1 among 15 stored 0s, which leaks more than the
+checkerboard's eight, so it stays the column's worst case. With reltol=1e-4 the same read gives
+133.98 mV (run ``nb_column_tol_sf``, a copy of the column configuration with only that option
+added).
+
+Only sf was run, without mismatch, and only with the victim in the middle of three columns.

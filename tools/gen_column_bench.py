@@ -37,10 +37,9 @@ FILL = tuple(int(word == 0) for word in range(WORDS))
 def schedule():
     """The cycles and, for each read, its case and the data of the load columns.
 
-    Every word is written with FILL and two idle cycles follow, because a stored 1 read after idle
-    cycles has less margin on the extracted column than one read right after another access. The
-    lone 1 is read among zeros, then a 0 among zeros, then word 1 is written to 1 and word 0 to 0
-    and each is read back, so Q changes at every read.
+    Every word is written with FILL and two idle cycles follow, as in a macro left idle. The lone 1
+    is read among zeros, then a 0 among zeros, then word 1 is written to 1 and word 0 to 0 and each
+    is read back, so Q changes at every read.
     """
     cycles = [Cycle("idle")] * 2
     cycles += [Cycle("write", word, data) for word, data in enumerate(FILL)]
@@ -165,7 +164,9 @@ def deck():
     nodes = " ".join(f"v({node})" for node in SAVED)
     lines = ["hinread column alone at the macro's read timing", HEADER,
              *(f".include spice/hinread_{block}.spice" for block in BLOCKS),
-             ".option num_threads=1 klu", ""]
+             "* A 1 Tohm shunt on every node, the size of the default gmin, lets the operating point converge",
+             "* in mismatch samples where every stepping method failed without it (sf, sample 16).",
+             ".option num_threads=1 klu rshunt=1e12", ""]
     rows = read_rows(timing, reads)
     lines += load_column(rows) + [""]
     lines += gen_benches.supply(timing) + [""] + gen_benches.input_sources(timing) + [""]
