@@ -183,7 +183,9 @@ corner.
        ``trtol=1`` stays within 0.2 % of the 20 ps step on access and margin and 2.4 % on write time
        at tt, but takes 2.7 times the time points, which the CI budget cannot carry for the macro
        bench. The default step is kept: every error it makes lies on the side of the limit
-       (longer access and write, smaller margin). Listed in ``signoff/pending`` as time_step.
+       (longer access and write, smaller margin). The same holds for the default reltol of 1e-3: a
+       floating stored 1 on the column bench read 124.1 mV at sf against 134.0 mV with reltol=1e-4
+       (runs nb_column_sf, nb_column_tol_sf). Listed in ``signoff/pending`` as time_step.
      - This table and the pending row.
    * - R21
      - Text that no longer held: the headroom note said the losing side of the pair goes into
