@@ -153,17 +153,17 @@ the victim in the middle.
      - 0.387
      - 0.198
 
-Each side stays under the 0.5 fF budget, since every fF of coupling costs a floating stored 1
-20 to 32 mV of margin beside falling neighbours. Of the RBL figures, 0.042 fF on each side is to the
+Each side stays under the 0.5 fF budget. At 20 to 32 mV of margin for each fF between a floating
+stored 1 and falling neighbours, the RBL's 0.21 fF in all is worth 4 to 7 mV, which the neighbour
+read below bears out. Of the RBL figures, 0.042 fF on each side is to the
 neighbour's RBL, and on the right 0.10 fF is to the neighbour's WBL, which is static during a read.
 
 Column bench
 ------------
 
-The column bench on the extracted column reads every bit right at tt, with a sense margin of
-172.25 mV for a stored 1 and 1486.4 mV for a stored 0 (run ``lay_column_tt``, no mismatch). The
-other corners, the mismatch rows and the checkerboard with the victim in the middle were not run
-with this layout here.
+The column bench on the extracted column reads every bit right at every corner; its figures, with
+the mismatch rows, are in the column testbench note (Column testbench, "Figures"). The checkerboard
+with the victim in the middle is below (Neighbour read).
 
 Planted fault
 -------------
@@ -191,7 +191,7 @@ The bench, ``bench/neighbours.sp`` in ``crossings/hinread_neighbours.toml``, is 
 the row in place of the single column. Each of the three columns has its own write driver (D0 to D2)
 and output latch with 20 fF on Q, and the other 13 columns are the column bench's load columns. All
 16 words are written, then words 14 and 0 (middle column 0) and 1 and 15 (middle column 1) are read.
-The row is the extracted netlist; the control, decoder, ladder, bias, drivers, latches and load
+The row is the extracted netlist, and the control, decoder, ladder, bias, drivers, latches and load
 columns are schematics.
 
 .. list-table:: Middle column at sf, least margin of the two reads of each state, no mismatch
@@ -218,15 +218,18 @@ The coupling costs a stored 1 3.9 mV at word 1 (146.89 against 150.81 mV) and 3.
 1613 mV at LAT, and every bit of the three columns was read right.
 
 The configuration runs ngspice with reltol=1e-4 because the default of 1e-3 is too coarse for a
-floating RBL. At the default, the stored 1 of word 1 in the uncoupled row read 140.79 mV in one
-extraction and 138.63 mV in another that differed only in the order of the capacitor cards, against
-150.81 mV at 1e-4. At 1e-4 the coupled row gave the same margins to 0.01 mV with its cards in
-reverse order (run ``nb_tol_rev_sf``).
+floating RBL. At the default, the stored 1 of word 1 in the uncoupled row read 140.79 mV with the
+capacitor cards in one order and 138.63 mV in another (runs ``nb_tol3_old_sf`` and
+``nb_tol3_new_sf``), against 150.81 mV at 1e-4. At 1e-4 the coupled row gave the same margins to
+0.01 mV with its cards in reverse order (run ``nb_tol_rev_sf``). At 1e-5 the stored 1 of word 1
+read 147.41 mV coupled and 151.32 mV uncoupled (runs ``nb_tol5_coupled_sf`` and ``nb_tol5_sf``), so
+the coupling's cost is 3.9 mV at both tolerances. These runs use a copy of the configuration that
+differs only in reltol and in the row's file.
 
-The column bench at sf (run ``nb_column_sf``, default reltol) gives 124.09 mV for a stored 1 and
-1461.2 mV for a stored 0. Its stored 1 is the lone 1 among 15 stored 0s, which leaks more than the
+The column bench at sf (run ``nb_column_sf``, default reltol) gives 130.61 mV for a stored 1 and
+1460.6 mV for a stored 0. Its stored 1 is the lone 1 among 15 stored 0s, which leaks more than the
 checkerboard's eight, so it stays the column's worst case. With reltol=1e-4 the same read gives
-133.98 mV (run ``nb_column_tol_sf``, a copy of the column configuration with only that option
+135.41 mV (run ``nb_column_tol_sf``, a copy of the column configuration with only that option
 added).
 
 Only sf was run, without mismatch, and only with the victim in the middle of three columns.
