@@ -105,11 +105,13 @@ holding a 1, and its read as a 0 was counted as an error with a margin of -154 m
 
 Writing the cells does not make the operating point itself reliable. With the write-first pattern
 one of the 34 samples run (sf, sample 16, run ``col_w_column_mismatch``) failed every stepping
-method of ngspice and produced no waveform at all. The deck therefore sets ``rshunt=1e12``, a 1 Tohm
-shunt from every node to ground, the same size as the default gmin, and that sample then converges
-at the first try (scratch run ``op_rshunt`` in ``build/col_scratch``). The shunt moved the lone 1 by
-at most 4.2 mV and the written 1 by at most 2.4 mV (runs ``col_r_column_C`` against
-``col_w_column_C``).
+method of ngspice, then its transient operating point, and produced no waveform at all. The deck
+therefore sets ``rshunt=1e12``, a 1 Tohm shunt from every node to ground, the same size as the
+default gmin. In the mismatch run with the shunt (``col_r_column_mismatch``) the stepping methods
+still fail in 5 of the 20 sf samples (6, 8, 14, 16 and 19), but the transient operating point then
+succeeds in each, and since every cell is written before it is read, those samples read as well as
+the others. The shunt moved the lone 1 by at most 4.2 mV and the written 1 by at most 2.4 mV (runs
+``col_r_column_C`` against ``col_w_column_C``).
 
 Figures
 -------

@@ -164,8 +164,8 @@ def deck():
     nodes = " ".join(f"v({node})" for node in SAVED)
     lines = ["hinread column alone at the macro's read timing", HEADER,
              *(f".include spice/hinread_{block}.spice" for block in BLOCKS),
-             "* A 1 Tohm shunt on every node, the size of the default gmin, lets the operating point converge",
-             "* in mismatch samples where every stepping method failed without it (sf, sample 16).",
+             "* A 1 Tohm shunt on every node, the size of the default gmin. Without it one mismatch sample",
+             "* (sf, sample 16) failed the operating point and the transient operating point as well.",
              ".option num_threads=1 klu rshunt=1e12", ""]
     rows = read_rows(timing, reads)
     lines += load_column(rows) + [""]
