@@ -47,9 +47,9 @@ met and every part not built. The timing of a read, edge by edge, is in `doc/tim
 | power | at most 250 uW, tt | extracted | 223.4 uW (fifth_power_tt) | - | yes |
 | vref_droop (project's row) | at most 10 mV | extracted | 8.1 mV (fifth_macro_tt) | 9.97 mV at ff (fifth_macro_ff) | yes, with 0.03 mV to spare |
 | equaliser_residual (project's row) | at most 30 mV | extracted | 9.4 mV (fifth_macro_tt) | 25.5 mV at sf (fifth_macro_sf) | yes |
-| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | 0 bits, 92.9 mV (clean-clone sign-off of commit 31ad8a7) | 125.5 mV at ss (fifth_bounce_ss), 130.9 mV at sf (fifth_bounce_sf); the least, 92.9 mV, is at tt | yes |
+| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | 0 bits, 92.9 mV (clean-clone sign-off of commit 87cdb58) | 125.5 mV at ss (fifth_bounce_ss), 130.9 mV at sf (fifth_bounce_sf); the least, 92.9 mV, is at tt | yes |
 | column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | at sf 0 bits and 118.9 mV, least of 20 samples (col_w_column_mismatch); ss run in CI only | yes at sf |
-| standby_leakage (stretch) | at most 1 uA, ff | extracted | - | 20.2 uA at ff (clean-clone sign-off of commit 31ad8a7); 18.3 uA split by block (off_leakage_split_ff) | no, pending |
+| standby_leakage (stretch) | at most 1 uA, ff | extracted | - | 20.2 uA at ff (clean-clone sign-off of commit 87cdb58); 18.3 uA split by block (off_leakage_split_ff) | no, pending |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.52 mV (off_offset_tt) | - | no, pending |
 | column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (lay_check) | - | reported |
 | model_agreement, window_match, sequencer_* | - | - | not built | - | pending |
