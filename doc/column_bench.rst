@@ -227,7 +227,15 @@ floating bitline. Which of the row, the idle time before the read or the write j
 makes the difference has not been separated yet. Note that the extraction puts 4.9 fF of wiring
 between RBL and WBLB and 1.36 fF between RBL and the mirror's diode node (``xsa_diode``).
 
-MISMATCH
+With fixed-seed mismatch (run ``col_r_column_mismatch``, ``--corner sf,ss --samples 20 -j 2``) all
+20 samples at sf read every bit right, with a least stored-1 margin of 122.5 mV (mean 131.7 mV,
+standard deviation 4.7 mV), a least stored-0 margin of 1449.0 mV and at most 4.4 mV of VREF droop.
+At ss the run was stopped after 11 of its 20 samples for lack of time. Those 11 read every bit
+right, with a least stored-1 margin of 111.7 mV (mean 126.0 mV, standard deviation 7.2 mV) and a
+least stored-0 margin of 1241.2 mV. The nine remaining ss samples have not been run with the final
+deck. With the deck before the shunt, 14 ss samples gave no errors and at least 107.4 mV (run
+``col_w_column_mismatch``). Note that the margin figure is RBL - VREF and does not contain the sense
+amplifier's offset, which only the errors count can show.
 
 Earlier versions
 ----------------
