@@ -101,7 +101,7 @@ def test_uncoupled_row_leaves_out_only_capacitors_between_columns():
 
 
 def test_columns_from_magic_ext():
-    side = bench.column_of((ROOT / "tests" / "cases" / "neighbours_three.ext").read_text())
+    side = bench.column_of((ROOT / "tests" / "cases" / "neighbours_three_ext.txt").read_text())
     assert [side(net) for net in ("M_RBL", "L_VSS", "a_100_40#", "a_2000_40#")] == ["M", "S", "L", "R"]
     with pytest.raises(bench.RowError):
         side("a_missing#")

@@ -13,7 +13,7 @@ PITCH = 4.6 * 200   # Magic units at lscale 500000
 
 
 def case():
-    ext = (CASES / "neighbours_three.ext").read_text()
+    ext = (CASES / "neighbours_three_ext.txt").read_text()
     caps = neighbours.capacitors((CASES / "neighbours_three.spice").read_text())
     return caps, neighbours.aliases(ext), neighbours.places(ext)
 
