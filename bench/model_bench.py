@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Model bench: characterise the blocks at the corner, read with the model in Icarus and with transistors."""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import characterise  # noqa: E402
+from measure import MeasureError, read_raw  # noqa: E402
+
+
+def icarus(folder, top, sources, params):
+    image = folder / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources], cwd=ROOT,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise characterise.CharacteriseError(f"{top} does not compile: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=600)
+    output = result.stdout + result.stderr
+    (folder / f"{top}.log").write_text(output)
+    if result.returncode != 0 or "FATAL" in output:
+        raise characterise.CharacteriseError(f"{top} stopped: {output.strip().splitlines()[-1] if output.strip() else result.returncode}")
+    return output
+
+
+def model_access(folder, params):
+    output = icarus(folder, "hinread_model_read_tb", ["model/read_tb.sv", "model/hinread_model.sv"], params)
+    values = [float(value) for value in re.findall(r"^model_access_ns = (\S+)$", output, re.MULTILINE)]
+    if len(values) < 2:
+        raise characterise.CharacteriseError("the model's read printed fewer than two access times")
+    return max(values[1:])
+
+
+def transistor_access(env):
+    deck, timing, reads = characterise.read_deck(env, "checkerboard", 3, raw="transistor.raw")
+    characterise.run(env, "transistor", deck)
+    results = characterise.read_results(read_raw(env.folder / "transistor.raw"), timing, reads, 3)
+    wrong = [result for result in results if not result["right"]]
+    if wrong:
+        raise characterise.CharacteriseError(f"the transistor read returned {len(wrong)} wrong bits")
+    # the reads after the first, whose Q changes
+    times = [results[index - 2]["access"] for index in characterise.ACCESS_READS]
+    if any(value is None for value in times):
+        raise characterise.CharacteriseError("Q did not change on a read after the first")
+    return max(times)
+
+
+def main():
+    try:
+        env = characterise.Environment.from_signoff()
+        figures = characterise.characterise(env)
+        params = env.folder / "model.params"
+        characterise.write_params(params, figures, characterise.params_title())
+        model = model_access(env.folder, params)
+        transistor = transistor_access(env) * 1e9
+    except (characterise.CharacteriseError, MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    print(f"access_model_ns = {model:.4f}")
+    print(f"access_transistor_ns = {transistor:.4f}")
+    print(f"error_pct = {abs(model - transistor) / transistor * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

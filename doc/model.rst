@@ -1,0 +1,82 @@
+Real-number model
+=================
+
+``model/hinread_model.sv`` has the macro's pins and behaves like its read path written out as
+equations. Inputs are captured on the rising edge of CLK. A write stores D one write time later. A
+read gives every column a ``real`` read bitline, which stays at VDD until RWL rises and then falls
+along a straight line, steep for a stored 0 (the read port's current into the RBL capacitance) and
+shallow for a stored 1 (the leakage of the idle read ports):
+
+.. code-block:: text
+
+   RBL(t) = VDD - kick - slope * (t - t_rwl),   clamped to [0, VDD]
+
+VREF is the ladder tap of REF less the droop that the 16 pairs draw from it while sensing. After a
+change of REF or SLEEP it relaxes to the new tap with the reference's time constant. The pair
+integrates RBL - VREF - trip onto its output from the fall of EQ to the rise of LAT:
+
+.. code-block:: text
+
+   V_pair = gm / c_out * integral from t_eq to t_lat of (RBL(t) - VREF - trip) dt
+
+The latch passes the sign of V_pair to Q one LAT-to-Q delay after LAT. The read access of the model
+is therefore t_lat + t_q. A testbench can call ``decide(column, code, bit)``, the settled read of one
+bit, to get the pass mask it expects from the screen.
+
+Parameters
+----------
+
+``model/characterise.py`` simulates the blocks at the corner in hand, through the sign-off command's
+header and netlist (the drawn column is its extracted netlist), and writes the parameter file, one
+``name value`` line each in SI units. The model stops with an error that names the file for a file
+it can't open, a line it can't read, an unknown or repeated figure, or a figure left out. A line
+``column N figure value`` overrides one column's bitline figures, which the screen's testbench uses
+for its weak columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Block simulation
+   * - t_pre, t_rwl, t_eq, t_lat (after CLK)
+     - the drawn column with the control, row decoder, ladder, bias, 15 lighter load columns and the
+       output latch, the checkerboard stored, words 0 and 1 read at code 3
+   * - read_slope, read_kick
+     - the same read, a line through the stored 0's fall from RWL until 0.6 V below VDD
+   * - leak_slope, leak_kick
+     - the same read, a line through the stored 1 from 0.1 ns after RWL to LAT
+   * - droop
+     - the same read, the ladder tap less VREF at LAT
+   * - t_write
+     - the same run, CLK to the written cell's storage node at half the supply
+   * - tap0 to tap7, tau_ref
+     - the ladder and bias with the 16 pairs' gates on VREF, at rest and after REF steps from 0 to 7
+   * - trip
+     - the drawn column with its word lines low, the read's edges from sources, and RBL driven
+       through 1 kohm on a ramp from VDD at PRE_B to a level near the tap at LAT; the level is
+       bisected to the flip of the decision, and trip is the mean of RBL - VREF from EQ to LAT there
+   * - t_q
+     - the same fixture with RBL ending 150 mV above and below the tap, LAT to Q within 10 % of its
+       final level, the slower of the two
+   * - gm, c_out
+     - gm from two operating points with RBL 5 mV either side of the tap and the pair's output held
+       at the diode's level; c_out from gm and the pair's output swing on the 150 mV ramp
+
+The stored 0's line ends at 0 V, while the transistors' bitline levels out near 0.3 V by LAT. Both are
+more than 1.2 V below every tap, so no decision moves.
+
+Benches
+-------
+
+The command bench ``model`` characterises the blocks at the corner, reads the checkerboard in words
+0 and 1 with the model in Icarus (``model/read_tb.sv``), and reads them with the transistors in the
+same fixture as the block read, Q with its 20 fF load. It prints both read accesses, CLK to Q within
+10 % of its final level on the reads whose Q changes, and error_pct. At tt (run mod_model1) the model
+gives 2.870 ns and the transistors 2.905 ns, an error of 1.2 % against the specification's 15 %. The
+bench takes about 4 minutes on one core.
+
+The command bench ``reference`` runs the ladder alone at every corner and prints how long VREF takes
+to come within a quarter of a ladder step of its tap after REF steps from code 0 to 7, and after
+SLEEP falls at code 7. The screen's wait of 100 clocks must cover the first at its fastest clock of
+50 MHz (2 us), and the datasheet's wait after SLEEP is 1.5 us. In run settleprobe the slowest corner
+was ss, with 1410 ns after the code change and 1438 ns after SLEEP.

@@ -1,0 +1,263 @@
+// Real-number model of the hinread macro, with the macro's pins.
+// Each column keeps its read bitline as a real voltage. A read releases it at PRE_B, discharges it
+// from RWL onward through the read port of a stored 0 (or lets the stored 1 leak), and the pair
+// integrates RBL - VREF - trip onto its output from the fall of EQ to LAT, whose sign the latch
+// passes to Q one LAT-to-Q delay later. VREF follows the ladder tap of REF with the reference's time
+// constant and dips by the sensing droop while the tails are on. Every figure comes from the
+// parameter file written by model/characterise.py at one corner.
+`timescale 1ps / 1fs
+
+module hinread_model #(
+    parameter string PARAMS = "",
+    parameter real STEP_PS = 10.0
+) (
+    input  logic        CLK,
+    input  logic        EN,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] Q,
+    input  logic [2:0]  REF,
+    input  logic        SLEEP
+);
+
+    localparam int WORDS = 16;
+    localparam int BITS = 16;
+
+    // Characterised figures (SI units)
+    real vdd;
+    real t_pre, t_rwl, t_eq, t_lat, t_q, t_write;
+    real read_slope [BITS];
+    real read_kick [BITS];
+    real leak_slope [BITS];
+    real leak_kick [BITS];
+    real tap [8];
+    real droop, tau_ref;
+    real gm, c_out, trip;
+
+    // State
+    logic [BITS-1:0] memory [WORDS];
+    real rbl [BITS];
+    real pair [BITS];
+    real vref;
+    real vref_target;
+    real vref_start;
+    realtime ref_changed;
+    logic loaded = 1'b0;
+    logic ref_unknown = 1'b0;
+
+    // Parameter file
+    function automatic void fail(input string message);
+        $display("hinread_model: %s", message);
+        $fatal(1, "hinread_model: %s", message);
+    endfunction
+
+    // Leading character of a word that $sscanf has placed right-justified
+    function automatic logic [7:0] leading(input logic [8*64:1] word);
+        for (int i = 64; i >= 1; i--)
+            if (word[8*i -: 8] != 8'd0) return word[8*i -: 8];
+        return 8'd0;
+    endfunction
+
+    localparam int FIGURES = 24;
+    function automatic logic [8*64:1] figure_name(input int index);
+        case (index)
+            0: return "vdd";
+            1: return "t_pre";
+            2: return "t_rwl";
+            3: return "t_eq";
+            4: return "t_lat";
+            5: return "t_q";
+            6: return "t_write";
+            7: return "read_slope";
+            8: return "read_kick";
+            9: return "leak_slope";
+            10: return "leak_kick";
+            11: return "tap0";
+            12: return "tap1";
+            13: return "tap2";
+            14: return "tap3";
+            15: return "tap4";
+            16: return "tap5";
+            17: return "tap6";
+            18: return "tap7";
+            19: return "droop";
+            20: return "tau_ref";
+            21: return "gm";
+            22: return "c_out";
+            default: return "trip";
+        endcase
+    endfunction
+
+    function automatic int figure_index(input logic [8*64:1] name);
+        for (int i = 0; i < FIGURES; i++)
+            if (name == figure_name(i)) return i;
+        return -1;
+    endfunction
+
+    // A column's own figure, applied once the whole file is read so that order does not matter
+    real column_value [BITS][4];
+    logic column_set [BITS][4];
+
+    function automatic void load(input string path);
+        int file, status, column, index, slot;
+        logic [8*256:1] line;
+        logic [8*64:1] name, field, extra;
+        real value;
+        real values [FIGURES];
+        logic [FIGURES-1:0] found;
+        string missing;
+        found = '0;
+        foreach (column_set[c, f]) column_set[c][f] = 1'b0;
+        file = $fopen(path, "r");
+        if (file == 0) fail($sformatf("cannot open parameter file '%s'", path));
+        while ($fgets(line, file) != 0) begin
+            name = '0;
+            status = $sscanf(line, "%s", name);
+            if (status != 1 || leading(name) == "#") continue;
+            if (name == "column") begin
+                status = $sscanf(line, "%s %d %s %g %s", name, column, field, value, extra);
+                if (status != 4 || column < 0 || column >= BITS)
+                    fail($sformatf("%s: unreadable line: %0s", path, line));
+                case (field)
+                    "read_slope": slot = 0;
+                    "read_kick": slot = 1;
+                    "leak_slope": slot = 2;
+                    "leak_kick": slot = 3;
+                    default: fail($sformatf("%s: unknown column figure '%0s'", path, field));
+                endcase
+                if (column_set[column][slot])
+                    fail($sformatf("%s: column %0d %0s given twice", path, column, field));
+                column_value[column][slot] = value;
+                column_set[column][slot] = 1'b1;
+                continue;
+            end
+            status = $sscanf(line, "%s %g %s", name, value, extra);
+            if (status != 2) fail($sformatf("%s: unreadable line: %0s", path, line));
+            index = figure_index(name);
+            if (index < 0) fail($sformatf("%s: unknown figure '%0s'", path, name));
+            if (found[index]) fail($sformatf("%s: figure %0s given twice", path, name));
+            values[index] = value;
+            found[index] = 1'b1;
+        end
+        $fclose(file);
+        if (!(&found)) begin
+            missing = "";
+            for (int i = 0; i < FIGURES; i++)
+                if (!found[i]) missing = {missing, $sformatf(" %0s", figure_name(i))};
+            fail($sformatf("%s: figures missing:%s", path, missing));
+        end
+        vdd = values[0];
+        t_pre = values[1];
+        t_rwl = values[2];
+        t_eq = values[3];
+        t_lat = values[4];
+        t_q = values[5];
+        t_write = values[6];
+        for (int c = 0; c < BITS; c++) begin
+            read_slope[c] = column_set[c][0] ? column_value[c][0] : values[7];
+            read_kick[c] = column_set[c][1] ? column_value[c][1] : values[8];
+            leak_slope[c] = column_set[c][2] ? column_value[c][2] : values[9];
+            leak_kick[c] = column_set[c][3] ? column_value[c][3] : values[10];
+        end
+        for (int k = 0; k < 8; k++) tap[k] = values[11 + k];
+        droop = values[19];
+        tau_ref = values[20];
+        gm = values[21];
+        c_out = values[22];
+        trip = values[23];
+        if (vdd <= 0.0 || c_out <= 0.0 || gm <= 0.0 || tau_ref <= 0.0 || t_lat <= t_eq || t_eq <= t_rwl)
+            fail($sformatf("%s: figures out of order or not positive", path));
+    endfunction
+
+    // Seconds to simulation time
+    function automatic realtime at(input real seconds);
+        return seconds * 1.0e12;
+    endfunction
+
+    // RBL of one column, t seconds after CLK, for the stored bit
+    function automatic real bitline(input int column, input logic bit_value, input real t);
+        real level;
+        if (t < t_rwl) return vdd;
+        if (bit_value) level = vdd - leak_kick[column] - leak_slope[column] * (t - t_rwl);
+        else level = vdd - read_kick[column] - read_slope[column] * (t - t_rwl);
+        return level < 0.0 ? 0.0 : (level > vdd ? vdd : level);
+    endfunction
+
+    // Pair output at LAT: gm / c_out times the integral of RBL - VREF - trip from EQ to LAT
+    function automatic real integrate(input int column, input logic bit_value, input real reference);
+        real total, t, step;
+        step = STEP_PS * 1.0e-12;
+        total = 0.0;
+        for (t = t_eq; t < t_lat; t += step)
+            total += (bitline(column, bit_value, t + step / 2.0) - reference - trip) * step;
+        return gm / c_out * total;
+    endfunction
+
+    // Settled read of one bit at a code, for testbenches that want the expected result
+    function automatic logic decide(input int column, input int code, input logic bit_value);
+        return integrate(column, bit_value, tap[code] - droop) > 0.0;
+    endfunction
+
+    function automatic real reference_now();
+        real elapsed;
+        elapsed = ($realtime - ref_changed) * 1.0e-12;
+        return vref_target + (vref_start - vref_target) * $exp(-elapsed / tau_ref);
+    endfunction
+
+    initial begin
+        string path;
+        path = PARAMS;
+        void'($value$plusargs("params=%s", path));
+        if (path == "") fail("no parameter file given (parameter PARAMS or +params=FILE)");
+        load(path);
+        for (int w = 0; w < WORDS; w++) memory[w] = '0;
+        foreach (rbl[c]) rbl[c] = vdd;
+        foreach (pair[c]) pair[c] = 0.0;
+        ref_unknown = ^{REF, SLEEP} === 1'bx;
+        vref_target = ref_unknown ? tap[3] : tap[REF];
+        vref_start = vref_target;
+        vref = vref_target;
+        ref_changed = 0;
+        Q = '0;
+        loaded = 1'b1;
+    end
+
+    // Reference
+    // An unknown REF or SLEEP makes every later read unknown until the reference is set again
+    always @(REF or SLEEP) if (loaded) begin
+        ref_unknown = ^{REF, SLEEP} === 1'bx;
+        vref_start = reference_now();
+        if (!ref_unknown) vref_target = SLEEP ? 0.0 : tap[REF];
+        ref_changed = $realtime;
+    end
+
+    // Access
+    always @(posedge CLK) if (loaded && EN === 1'b1 && !SLEEP) begin
+        logic write;
+        logic [3:0] address;
+        logic [BITS-1:0] data;
+        real start, reference;
+        write = WE;
+        address = A;
+        data = D;
+        start = $realtime * 1.0e-12;
+        if (write) begin
+            #(at(t_write)) memory[address] = data;
+        end else begin
+            // bitlines from PRE_B to LAT, for waveforms
+            #(at(t_pre));
+            for (real t = t_pre; t < t_lat; t += STEP_PS * 1.0e-12) begin
+                foreach (rbl[c]) rbl[c] = bitline(c, memory[address][c], t);
+                #(STEP_PS);
+            end
+            reference = reference_now() - droop;
+            vref = reference;
+            foreach (pair[c]) pair[c] = integrate(c, memory[address][c], reference);
+            #(at(t_q));
+            foreach (pair[c]) Q[c] <= ref_unknown ? 1'bx : pair[c] > 0.0;
+            foreach (rbl[c]) rbl[c] = vdd;
+        end
+    end
+
+endmodule
