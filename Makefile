@@ -1,6 +1,8 @@
 # hinread: generated netlists, tables, tests and sign-off
 PYTHON ?= python3
 CONFIG := signoff/hinread.toml
+# Benches with no row (read timing, settling in the macro, standby split) and the datasheet's variants
+EXTRA := datasheet/hinread_datasheet.toml
 # A whole-macro run on the extracted column holds about 3.9 GB and a column run 1.6 GB, so the two
 # configurations run one after the other: six column runs at once, then five macro-size runs.
 JOBS ?= 5
@@ -45,7 +47,7 @@ checkerboard:
 	signoff sim $(CONFIG) macro --corner tt
 
 settle:
-	signoff sim $(CONFIG) settle --corner tt
+	signoff sim $(EXTRA) settle --corner tt
 
 corners:
 	signoff sim $(CONFIG) macro -j 5
@@ -65,7 +67,7 @@ CROSSINGS := ss_hot:ss:temp=85 ff_cold:ff:temp=-20 ff_low:ff:vdd=1.62
 crossings: layout
 	for crossing in $(CROSSINGS); do \
 	    set -- $$(echo $$crossing | tr : ' '); \
-	    signoff sim $(CONFIG) timing --corner $$2 --at $$3 -j 1 --out build/runs/crossing_timing_$$1 || echo "crossing $$1: a run failed"; \
+	    signoff sim $(EXTRA) timing --corner $$2 --at $$3 -j 1 --out build/runs/crossing_timing_$$1 || echo "crossing $$1: a run failed"; \
 	    signoff sim $(CONFIG) offset snm --corner $$2 --at $$3 --samples 10 -j 2 --out build/runs/crossing_cells_$$1 || echo "crossing $$1: a run failed"; \
 	    signoff sim signoff/hinread_column.toml column --corner $$2 --at $$3 --samples 0 -j 1 --out build/runs/crossing_column_$$1 || echo "crossing $$1: a run failed"; \
 	done
@@ -75,7 +77,7 @@ crossings: layout
 	signoff sim crossings/hinread_column_crossings.toml column --corner ss_lowrc,ff_highrc -j 1 --out build/runs/crossing_column_passives
 
 timing:
-	signoff sim $(CONFIG) timing --corner tt,ss,ff -j 3 --out build/runs/timing
+	signoff sim $(EXTRA) timing --corner tt,ss,ff -j 3 --out build/runs/timing
 
 # The middle column of three drawn columns read beside neighbours holding the opposite bit, at sf and
 # outside CI, printed against the same row without the capacitance between columns and against the
@@ -89,3 +91,25 @@ neighbours-read: neighbours
 	signoff sim signoff/hinread_column.toml column --corner sf --samples 0 -j 1 --out build/runs/nb_column_sf
 	$(PYTHON) tools/gen_neighbour_bench.py compare build/runs/nb_neighbours_sf/spec/neighbours/sf/post.log \
 		build/runs/nb_uncoupled_sf/spec/neighbours/sf/post.log build/runs/nb_column_sf/spec/column/sf/post.log
+
+# The datasheet, doc/datasheet.rst and its plots, outside CI. datasheet-runs makes the runs that are
+# missing from build/runs, three at a time (several hours on a clean clone, about 3 GB each);
+# datasheet-doc only reads the runs and fails if one is missing. DATASHEET_FLAGS=--leave-out-window
+# writes the shmoo as left out instead, while the window bench's runs do not exist.
+DATASHEET_FLAGS ?=
+.PHONY: datasheet datasheet-runs datasheet-doc
+datasheet: datasheet-runs
+	$(MAKE) --no-print-directory datasheet-doc
+
+datasheet-runs: layout
+	$(PYTHON) tools/datasheet.py decks
+	$(PYTHON) tools/datasheet.py runs
+
+datasheet-doc:
+	$(PYTHON) tools/datasheet.py $(DATASHEET_FLAGS)
+
+# The sequencer through ORFS into build/flow, with its slack and violation figures
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+	$(PYTHON) tools/flow_report.py build/flow

@@ -88,19 +88,26 @@ corner.
      - Settling after a REF change or SLEEP exit was never simulated.
      - minor
      - The settle bench steps REF 3 to 0 to 7 and drops SLEEP, and reads after a 1 us wait.
-     - ``bench/settle.sp`` (make settle). It has no row. At tt every read after a wait was right
-       and VREF was within 10 mV of the ideal tap at LAT (run fourth_settle_tt); the other corners
-       were not run.
+     - ``bench/settle.sp`` (make settle, outside CI, no row). At tt every read after a wait was
+       right and VREF was within 10 mV of the ideal tap at LAT (run fourth_settle_tt). The reference
+       bench then measured the time to a quarter step at every corner, 1410 ns after REF 0 to 7 and
+       1438 ns after SLEEP at ss (run ref_reference), and the rows reference_settle_code and
+       reference_settle_sleep hold both to the 2 us wait of the screen and the datasheet.
    * - R12
      - The sequencer's result pins could not show a gap, and REF was left at 7.
      - minor
-     - The plan now has a gap flag and restores REF to 3.
-     - Not built yet. The sequencer stands in ``signoff/pending``.
+     - The screen has a gap flag and puts back the code that was applied before it, with busy held
+       through one more settling wait.
+     - ``rtl/hinread_screen.sv`` and its testbench, rows sequencer_bench and sequencer_reset (run
+       seq_A1).
    * - R13
      - window_match at tt passes unless the model errs by about 40 % of the RBL swing.
      - minor
-     - The row stays. The window bench is to print RBL - VREF at LAT for every code.
-     - Not built yet. The window bench stands in ``signoff/pending``.
+     - The row stays. The window bench writes RBL - VREF at LAT for every code from the model and
+       the transistors, and judges a second column whose RBL leaks through a bench resistor, so
+       that its lower window edge falls inside the codes.
+     - Window bench, row window_match: plain column 0 codes apart, stressed column 1 (transistors
+       4 to 7, model 3 to 7, run win_window4).
    * - R14
      - VDD falls from 1.98 to 1.80 V 5 ns before CLK. The precharged RBL follows at once, but VREF
        sits behind 5 pF and at least 14.6 kohm (73 ns), so a stored 1 reads as 0.

@@ -163,3 +163,34 @@ every cycle of the schedule, including the planned waits of the settle bench, in
 is held low, and stopped with "cycle 5: no clock edge" (settle bench at tt, run fourth_settle_tt).
 Planned waits are now passed over, and a test holds a schedule with waits to the same figures as
 one without.
+
+**Pair gain taken with a stepped bitline.** The first characterisation of the pair's integrator gain
+stepped RBL from VDD to 20 mV above the tap as RWL rose and held it there. The pair's output
+difference at LAT came out 10 mV the wrong way and the read was a 0 (run charprobe): the mirror had
+not recovered from the 140 mV step before EQ fell, the effect that the equaliser was added for. The
+gain is now taken on the 150 mV ramp that also gives the LAT-to-Q delay.
+
+**Stored 0's line from too few points.** With ngspice's own step the stored 0 falls 600 mV in about
+0.2 ns between three or four time points, and a least-squares line through them stopped with "fewer
+than 4 samples" (runs charprobe, win_window1). With the stress resistor the stored 0 already sat
+below VDD - 50 mV as RWL rose, and the line found no start (run win_window2). The line now runs
+between two interpolated points, from 50 mV below VDD (or RWL) to 600 mV below VDD (or LAT).
+
+**Stressed column that failed everywhere.** The first stress resistor (a res_high_po_0p35 50 um
+long) drooped a stored 1 by about 690 mV by LAT, so the stressed column passed at no code on the
+transistors and on the model, and its judgement said nothing (run win_window3). At 250 um the droop
+is near 150 mV and the window runs from code 4 on the transistors (run win_window4).
+
+**A node called eq.** ngspice's control language reads ``eq`` as the equality operator, so
+``save v(eq)`` in a control block stopped the characterisation's first read with a syntax error and
+wrote no waveforms (run charprobe). The decks now list their nodes in a ``.save`` line.
+
+**Screen counter too narrow for short waits.** The screen's wait counter also times the two clocks
+that bring in the last read, which it compares with 2. With SETTLE_CYCLES = 1 the counter was one bit
+wide, 2 became 0, and the last read was checked against the wrong pattern (79 failures in a copy with
+a short tau_ref). The counter is now at least two bits wide.
+
+**Parameter lines read in part.** The model accepted ``vdd 1.8V`` and a column line with an extra
+number, reading the first fields and dropping the rest, and a repeated figure silently took the last
+value. A line must now hold exactly its fields, a figure may appear once, and a missing figure is
+named in the error.

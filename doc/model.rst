@@ -65,6 +65,12 @@ for its weak columns.
 The stored 0's line ends at 0 V, while the transistors' bitline levels out near 0.3 V by LAT. Both are
 more than 1.2 V below every tap, so no decision moves.
 
+The model takes its stored 1's line from the leakiest read of the characterisation, which is the
+first read after the idle cycles. A stored 1 read right after a stored 0 ends about 30 mV higher at
+LAT, because the pair's kickback onto the floating RBL differs with the previous read (window bench,
+plain column at code 0: 31 mV after idle, 62 mV after a stored 0, run win_window4), so the model's
+stored 1 is the pessimistic one.
+
 Benches
 -------
 
@@ -78,5 +84,18 @@ bench takes about 4 minutes on one core.
 The command bench ``reference`` runs the ladder alone at every corner and prints how long VREF takes
 to come within a quarter of a ladder step of its tap after REF steps from code 0 to 7, and after
 SLEEP falls at code 7. The screen's wait of 100 clocks must cover the first at its fastest clock of
-50 MHz (2 us), and the datasheet's wait after SLEEP is 1.5 us. In run settleprobe the slowest corner
+50 MHz (2 us), and the datasheet gives the same 2 us after SLEEP falls. In run ref_reference the slowest corner
 was ss, with 1410 ns after the code change and 1438 ns after SLEEP.
+
+The command bench ``window`` characterises the model, once for the plain column and once with a
+leakage path from RBL to VSS placed in the bench (a 250 um res_high_po, which droops a stored 1 by
+about 150 mV by LAT), and runs the screen on the model for each (``model/window_tb.sv``). Beside it,
+it reads the checkerboard and its inverse in words 0 and 1 of the drawn column at each of the eight
+codes on transistors, 32 short runs three at a time, and takes the codes at which every read was
+right. error_steps is the larger difference of the two windows' ends, and a window with no passing
+code counts as lo 8 and hi -1. At tt (run win_window4) the plain column passes at every code on both
+(0 steps), and the stressed column from code 4 on the transistors and from code 3 on the model (1
+step, against the specification's one step): at code 3 the transistors' first read of the stored 1
+ends 13 mV below VREF, and the model's line ends 4 mV below it but spends the integration window
+above it. The bench writes every read's RBL - VREF at LAT to window.csv and takes about 7 minutes
+on four cores.

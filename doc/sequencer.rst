@@ -112,13 +112,16 @@ the screen makes is up to seven ladder steps, from the applied code to code 0 at
 code 7 back to the applied code at the end. SETTLE_CYCLES is therefore chosen by this rule:
 SETTLE_CYCLES × clock period must be at least the time VREF takes to come within a quarter of a
 ladder step of its new tap after a change from code 0 to code 7, at the slowest corner, as measured
-by the settle bench. The figure is rounded up to whole clocks. The first access follows the wait by
-another 2.5 clocks, which is margin and is not counted.
+by the reference bench. The figure is rounded up to whole clocks. The first access follows the wait
+by another 2.5 clocks, which is margin and is not counted.
 
+The reference bench (``model/characterise.py --settle``, the ladder and bias with the 16 pairs'
+gates on VREF) puts that time at 1410 ns at ss, the slowest corner, and 815 to 1168 ns at the
+others (run ref_reference). The default of 100 clocks is 2 us at 50 MHz, and the row
+reference_settle_code holds the slowest corner to it. A slower test clock only lengthens the wait.
 For a single time constant tau, a seven-step change comes within a quarter step after
-tau × ln(28), about 3.3 tau. With the model's round typical figure (tau_ref of 1 us) the default of
-100 clocks is 2 tau, which covers a single step but not the jump to code 0 from a high applied
-code. The default is kept until the settle bench gives the slow-corner figure.
+tau × ln(28), about 3.3 tau, which agrees with the model's tau_ref of 317 ns at tt (run mod_model1)
+and the 1070 ns that the reference bench measures there.
 
 Testbench
 ---------

@@ -14,7 +14,7 @@ current over the last 200 ns of a 1.5 us wait. ``bench/leakage_split.sp`` runs t
 each block's supply pin hangs from the main supply through its own 0 V source, whose current is
 averaged over the same window. ``tools/gen_leakage_split.py`` types it out from the macro's top level
 and from the standby bench, so both follow those generators. It has no row and runs with
-``signoff sim signoff/hinread.toml leakage_split --corner ff``.
+``signoff sim datasheet/hinread_datasheet.toml leakage_split --corner ff``.
 
 .. list-table:: Standby current at ff, 1.98 V, 85 C, checkerboard stored, by supply branch
    (run off_leakage_split_ff)

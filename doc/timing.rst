@@ -9,7 +9,7 @@ line is about 0.37 ns at tt and 0.6 ns at ss.
 The table gives each edge in ns after CLK rises at the pin (50 %), the latest of the four reads of
 the timing bench (words 0x5555, 0xAAAA, 0x0000 and 0xFFFF, schematic with estimated wire loads),
 before and after the retiming. It was made by ``tools/timing_table.py`` from the runs named in the
-heading (``signoff sim signoff/hinread.toml timing --corner C --out build/runs/RUN``). Q is the
+heading (``signoff sim signoff/hinread.toml timing --corner C --out build/runs/RUN``, a bench now run from ``datasheet/hinread_datasheet.toml``). Q is the
 slowest output that changes, taken within 10 % of its final level, as the access time is.
 
 .. list-table:: Read edges (ns after CLK)

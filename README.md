@@ -52,7 +52,16 @@ met and every part not built. The timing of a read, edge by edge, is in `doc/tim
 | standby_leakage (stretch) | at most 1 uA, ff | extracted | - | 20.2 uA at ff (clean-clone sign-off of commit 87cdb58); 18.3 uA split by block (off_leakage_split_ff) | no, pending |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.52 mV (off_offset_tt) | - | no, pending |
 | column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (lay_check) | - | reported |
-| model_agreement, window_match, sequencer_* | - | - | not built | - | pending |
+| model_agreement (model read access against transistors) | at most 15 % | model, extracted | 1.21 %: model 2.870 ns, transistors 2.905 ns (mod_model1) | - | yes |
+| window_match (screen on the model against the code sweep on transistors) | at most 1 code | model, extracted | plain column 0 (both 0 to 7), stressed column 1 (model 3 to 7, transistors 4 to 7) (win_window4) | - | yes |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | logic on the model | 0, 0 (seq_A1) | - | yes |
+| sequencer_setup_slack, sequencer_hold_slack, sequencer_route | at least 0 ns, 0 violations | routed, slow and fast, 5 % derate | 3.240 ns, 0.129 ns, 0 (flow_B2) | - | yes |
+| reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1070 ns, 1104 ns (ref_reference) | 1410 ns, 1438 ns at ss (ref_reference) | yes |
+
+The datasheet, `doc/datasheet.rst`, is built by `make datasheet` with its plots, and names the run
+behind every figure. The real-number model and its characterisation are described in
+`doc/model.rst`, the read-margin screen in `doc/sequencer.rst` and its OpenROAD flow in
+`doc/sequencer_flow.rst`.
 
 The column is drawn by `layout/column.py` (`make layout`, doc/layout.rst), passes Magic's and the
 kit's KLayout DRC and netgen's LVS under `signoff run signoff/hinread_column.toml`, and each RBL is
@@ -81,10 +90,10 @@ Four details matter to a user of the macro:
   RBL does. A step inside the sense window moves both VREF and a floating RBL through their
   capacitance to the supply, by different amounts, so the bounce bench sweeps such steps across the
   window and holds the margin through them (rows supply_step_function and supply_step_margin).
-- REF and SLEEP are not registered. After a fall of SLEEP, or a change of REF to codes 0 to 3,
-  wait 1 us before the next access. The 10 pF reference capacitor settles more slowly at code 7:
-  after 1 us VREF is within 9.6 mV of its tap at tt but 20 mV at ss (settle bench, run
-  fifth_settle), so give a change to code 7 a longer wait.
+- REF and SLEEP are not registered. After a fall of SLEEP or a change of REF, wait 2 us before the
+  next access. VREF settles on its 10 pF reference capacitor, slowest at code 7, whose tap has the
+  highest source resistance: it comes within a quarter step of its tap 1.41 us after REF steps from
+  code 0 to 7 and 1.44 us after SLEEP falls at ss (reference bench, run ref_reference).
 
 ![One read at tt](doc/read_tt.png)
 
@@ -114,11 +123,16 @@ pending list):
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file; `hinread.spice` is the top level, typed out by `tools/gen_top.py` |
-| bench/ | ngspice decks; the whole-macro decks are typed out by `tools/gen_benches.py`, the column bench by `tools/gen_column_bench.py` |
+| bench/ | ngspice decks (the whole-macro decks are typed out by `tools/gen_benches.py`, the column bench by `tools/gen_column_bench.py`) and the model and window command benches |
 | tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro and noise-margin measurements (`measure.py`, `snm.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`) |
 | tables/ | tables written by `tools/gmid_tables.py` (`make tables`) |
 | layout/ | the gdstk script of the drawn column, its picture and the abutted-column extraction |
 | crossings/ | configurations for the passives crossings, outside CI |
 | signoff/ | the two sign-off configurations (macro and drawn column), the locked limits and the pending list |
 | doc/ | sizing note, read timing, layout, column bench, crossings, standby current, design review, design failures, plots |
-| tests/ | pytest suite; `cases/` holds inputs written for it |
+| model/ | the real-number SystemVerilog model, its characterisation script and its Icarus testbenches |
+| rtl/ | the read-margin screen (test-mode sequencer) |
+| tb/ | the screen's self-checking testbench on the model and its reset test |
+| flow/ | the screen through the kit's OpenROAD flow (`make flow`) |
+| datasheet/ | the configuration of benches with no row and of the datasheet's variants, outside CI |
+| tests/ | pytest suite; `cases/` holds inputs written for it, `faults/` the planted faults |
