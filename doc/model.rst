@@ -97,5 +97,9 @@ code counts as lo 8 and hi -1. At tt (run win_window4) the plain column passes a
 (0 steps), and the stressed column from code 4 on the transistors and from code 3 on the model (1
 step, against the specification's one step): at code 3 the transistors' first read of the stored 1
 ends 13 mV below VREF, and the model's line ends 4 mV below it but spends the integration window
-above it. The bench writes every read's RBL - VREF at LAT to window.csv and takes about 7 minutes
+above it. About 10 mV of that difference is the time step. The characterisation's read caps the
+step at 50 ps, and the 32 sweep runs keep ngspice's own step to stay short, and the same stored 1
+ends at 1.636 V in the first and 1.625 V in the second (the time-step item of the pending list).
+The same bench at 1.62 V gives the same picture one code higher, lo 5 on the transistors and 4 on
+the model (run ds_window_1v62). The bench writes every read's RBL - VREF at LAT to window.csv and takes about 7 minutes
 on four cores.
