@@ -103,3 +103,15 @@ ends at 1.636 V in the first and 1.625 V in the second (the time-step item of th
 The same bench at 1.62 V gives the same picture one code higher, lo 5 on the transistors and 4 on
 the model (run ds_window_1v62). The bench writes every read's RBL - VREF at LAT to window.csv and takes about 7 minutes
 on four cores.
+
+Planted fault
+-------------
+
+The fault ``reference_switch_length`` types the length of the code 7 tap switch as 1.5 um in place
+of 0.15 um. The model's tau_ref moves from 317 ns to 640 ns at tt (model bench on a patched copy,
+run fa_model_switch), and the reference bench's settling after REF steps to code 7 reaches 3693 ns
+at ss, so the row reference_settle_code fails. The model's own rows stay met under this slip
+(1.21 %), because the model is characterised through the same netlist and carries it. The same held
+for EQ released at LAT (EQ's start typed as tap 3), which moved t_eq from 1.84 to 2.24 ns while the
+model stayed within 1.55 % of the transistors (run fa_model). A slip that fails model_agreement or
+window_match has to reach something the model's equations leave out, and none was found.

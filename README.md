@@ -32,7 +32,10 @@ Figures from single-bench runs of `signoff sim CONFIG BENCH --corner C --out bui
 name in brackets (runs of 2026-12-25, not committed). "Extracted" means the macro or column with the
 drawn column's capacitance-only extracted netlist, which replaces its estimated wire loads; the rest
 of the macro stays on its schematic with estimated wire loads. `signoff/pending` lists every row not
-met and every part not built. The timing of a read, edge by edge, is in `doc/timing.rst`.
+met and every part not built. The timing of a read, edge by edge, is in `doc/timing.rst`. A
+clean-clone run of `.ci/run` on commit 80f55ea (make test, 3344 s) gave SIGNOFF PASS on both
+configurations, with every row met and all planted faults caught (least column margin of the
+mismatch runs 109.6 mV at ss, sample 13).
 
 | Row | Limit | View | tt | Worst corner | Met |
 |---|---|---|---|---|---|
