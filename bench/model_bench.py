@@ -45,7 +45,9 @@ def transistor_access(env):
     if wrong:
         raise characterise.CharacteriseError(f"the transistor read returned {len(wrong)} wrong bits")
     # the reads after the first, whose Q changes
-    times = [results[index - 2]["access"] for index in characterise.ACCESS_READS]
+    times = [result["access"] for result in results if result["cycle"] in characterise.ACCESS_READS]
+    if len(times) != len(characterise.ACCESS_READS):
+        raise characterise.CharacteriseError("the transistor read has no result for a read whose Q changes")
     if any(value is None for value in times):
         raise characterise.CharacteriseError("Q did not change on a read after the first")
     return max(times)

@@ -187,8 +187,8 @@ wrote no waveforms (run charprobe). The decks now list their nodes in a ``.save`
 
 **Screen counter too narrow for short waits.** The screen's wait counter also times the two clocks
 that bring in the last read, which it compares with 2. With SETTLE_CYCLES = 1 the counter was one bit
-wide, 2 became 0, and the last read was checked against the wrong pattern (79 failures in a copy with
-a short tau_ref). The counter is now at least two bits wide.
+wide, 2 became 0, and the last read was checked against the wrong pattern (79 failures in one run of
+the testbench on a scratch copy with a short tau_ref, not kept). The counter is now at least two bits wide.
 
 **Parameter lines read in part.** The model accepted ``vdd 1.8V`` and a column line with an extra
 number, reading the first fields and dropping the rest, and a repeated figure silently took the last

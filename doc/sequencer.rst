@@ -190,8 +190,9 @@ Every mismatch is counted and printed with its time. The bench prints one line p
 was checked and its count, then ``failures = N`` summed over the cases. A case that fails stays in
 the bench and is reported, not replaced.
 
-A settle wait that is too short shows up as a mismatch. With SETTLE_CYCLES = 10 the low_codes column
-reports lo 4 in place of 3, because VREF is still falling from tap 2 toward tap 3 at the reads.
+A settle wait that is too short shows up as a mismatch. In one run of the testbench on a scratch
+copy with SETTLE_CYCLES = 10 (not kept), the low_codes column reported lo 4 in place of 3, because
+VREF was still falling from tap 2 toward tap 3 at the reads.
 
 Reset test
 ----------
@@ -213,7 +214,7 @@ sequencer_bench and sequencer_reset:
 ``signoff sim signoff/hinread.toml sequencer --corner tt -j 1 --samples 0``. Both benches together
 take about 8 s of one core. Run seq_A1 gave failures = 0 and unknown_outputs = 0.
 
-The planted fault screen_stops_at_six ends the code loop after code 6. On a patched copy the bench
-prints failures = 91 (every case misses the code-7 step and every column that passes at code 7
+The planted fault screen_stops_at_six ends the code loop after code 6. On the patched copy of the
+clean-clone sign-off of commit 80f55ea the bench printed failures = 91 (every case misses the code-7 step and every column that passes at code 7
 reports hi 6). The patch screen_busy_not_reset leaves busy out of the reset branch, and
 ``tests/test_sequencer.py`` checks that the reset test then counts it (unknown_outputs = 1).

@@ -118,7 +118,7 @@ def run(env, name, deck):
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=env.folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in text.lower():
         bad = [line for line in text.splitlines() if "error" in line.lower()][:3]
         raise CharacteriseError(f"ngspice failed on {path.name} (exit {result.returncode}): {' | '.join(bad)}")
     return text
@@ -204,14 +204,16 @@ def read_figures(signals, timing, reads, code):
             high, low = sample(time, bitline, first), sample(time, bitline, last)
         slope = (low - high) / (last - first)
         level = high - slope * (first - wordline)
-        lines[entry.even].append((-slope, vdd - level))
+        lines[entry.even].append({"slope": -slope, "kick": vdd - level, "at_lat": sample(time, bitline, strobe)})
         droop.append(sample(time, tap, strobe) - sample(time, vector(signals, "vref"), strobe))
     if not lines[0] or not lines[1]:
         raise MeasureError("the reads do not hold both stored states")
     result = {name: max(values) for name, values in figures.items()}
-    # the slowest stored 0 and the leakiest stored 1
-    result["read_slope"], result["read_kick"] = min(lines[0])
-    result["leak_slope"], result["leak_kick"] = max(lines[1])
+    # the slowest stored 0, and the stored 1 that has drooped furthest by LAT
+    slowest = min(lines[0], key=lambda line: line["slope"])
+    lowest = min(lines[1], key=lambda line: line["at_lat"])
+    result["read_slope"], result["read_kick"] = slowest["slope"], slowest["kick"]
+    result["leak_slope"], result["leak_kick"] = lowest["slope"], lowest["kick"]
     result["droop"] = max(droop)
     return result
 
