@@ -1,9 +1,10 @@
 * hinread sense amplifier: NMOS pair, lvt mirror load, foot-switched cascode tail, StrongARM latch
 .subckt hinread_senseamp INP INN TAIL EQ LAT VBN VBC OUTP OUTN VDD VSS
 
-* local inverter for the equaliser's PMOS, twice logic size for the 8 um lvt gate
+* local inverter for the equaliser's PMOS, twice logic size for the 8 um lvt gate; its PMOS is off
+* between reads, so it is hvt
 Xeq_inv_n eq_b EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xeq_inv_p eq_b EQ VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xeq_inv_p eq_b EQ VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Tail: source and cascode keep their gates on VBN and VBC at all times, and a foot switch under
 * the source gates the current. Switching the cascode gate instead dumped 16 gate charges from VBC
@@ -69,9 +70,9 @@ Xreset_ln low_n LAT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0
 Xreset_fp fall_p LAT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xreset_fn fall_n LAT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output inverters, both low at reset, sized for the output latch input
+* output inverters, both low at reset, sized for the output latch input; hvt PMOS, off between reads
 Xoutp_n OUTP low_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xoutp_p OUTP low_p VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xoutp_p OUTP low_p VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xoutn_n OUTN low_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xoutn_p OUTN low_n VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xoutn_p OUTN low_n VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends hinread_senseamp
