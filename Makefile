@@ -1,5 +1,9 @@
 # hinread: generated netlists, tables, tests and sign-off
-PYTHON ?= python3
+# Every target runs with the project's virtual environment first on PATH, so the post scripts that
+# signoff starts as python3 find numpy and gdstk too. The environment is made on first use.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/hinread.toml
 # Benches with no row (read timing, settling in the macro, standby split) and the datasheet's variants
 EXTRA := datasheet/hinread_datasheet.toml
@@ -12,7 +16,12 @@ COLUMN_JOBS ?= 6
 
 test: pytest signoff pending
 
-pytest:
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+pytest: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -35,26 +44,26 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-netlists:
+netlists: $(VENV)/bin/python
 	$(PYTHON) tools/gen_top.py
 	$(PYTHON) tools/gen_benches.py
 	$(PYTHON) tools/gen_leakage_split.py
 
-tables:
+tables: $(VENV)/bin/python
 	$(PYTHON) tools/gmid_tables.py
 
-checkerboard:
+checkerboard: layout
 	signoff sim $(CONFIG) macro --corner tt
 
-settle:
+settle: layout
 	signoff sim $(EXTRA) settle --corner tt
 
-corners:
+corners: layout
 	signoff sim $(CONFIG) macro -j 5
 
 .PHONY: layout neighbours
 
-layout:
+layout: $(VENV)/bin/python
 	$(PYTHON) layout/column.py
 
 neighbours: layout
@@ -76,7 +85,7 @@ crossings: layout
 	signoff sim crossings/hinread_crossings.toml offset snm --corner ff_highrc --samples 10 -j 2 --out build/runs/crossing_cells_passives_ff
 	signoff sim crossings/hinread_column_crossings.toml column --corner ss_lowrc,ff_highrc -j 1 --out build/runs/crossing_column_passives
 
-timing:
+timing: layout
 	signoff sim $(EXTRA) timing --corner tt,ss,ff -j 3 --out build/runs/timing
 
 # The middle column of three drawn columns read beside neighbours holding the opposite bit, at sf and
@@ -105,7 +114,7 @@ datasheet-runs: layout
 	$(PYTHON) tools/datasheet.py decks
 	$(PYTHON) tools/datasheet.py runs
 
-datasheet-doc:
+datasheet-doc: $(VENV)/bin/python
 	$(PYTHON) tools/datasheet.py $(DATASHEET_FLAGS)
 
 # The sequencer through ORFS into build/flow, with its slack and violation figures

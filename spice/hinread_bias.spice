@@ -2,7 +2,7 @@
 .subckt hinread_bias SLEEP VBN VBC VDD VSS
 
 * VBN branch, about 4 uA at tt into one unit of the tail source, which has eight
-Xswitch_n top_n SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswitch_n top_n SLEEP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xres_n top_n VBN VSS sky130_fd_pr__res_high_po_0p35 l=230
 Xdiode_n VBN VBN foot_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copy of the sense amplifier's foot switch at one eighth of its width, always on, so the tail
@@ -11,7 +11,7 @@ Xdiode_n VBN VBN foot_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 Xfoot_n foot_n VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VBC branch, about 3 uA at tt into a long diode
-Xswitch_c top_c SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswitch_c top_c SLEEP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xres_c top_c VBC VSS sky130_fd_pr__res_high_po_0p35 l=230
 Xdiode_c VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -1,10 +1,27 @@
 * Input registers and self-timed read and write sequencer
 .subckt hinread_control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
-+ D14 D15 AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ PRE_B TAIL EQ LAT RDP WRP WDE VDD VSS
++ D14 D15 SLEEP RET AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
++ PRE_B TAIL EQ LAT RDP WRP WDE SLEEP_IDLE RET_IDLE VDD VSS
 
-* clock buffer
-xclock_in CLK CLOCK_B VDD VSS hinread_predrv
+* sleep and retention requests
+xsleep_any SLEEP RET AWAKE VDD VSS hinread_nor2
+xret_inv RET RET_B VDD VSS hinread_inv
+
+* SLEEP_IDLE and RET_IDLE switch the clock gate, reference, bias and array header only once the
+* one-shot is idle (GO1 low), so an access that is running when SLEEP or RET rises completes. The
+* delay stage makes the gated requests below fall before the held clock can rise.
+xsleep_wait AWAKE AWAKE_LATE VDD VSS hinread_delay
+xsleep_idle AWAKE_LATE GO1 SLEEP_IDLE VDD VSS hinread_nor2
+xret_wait RET_B RET_LATE_B VDD VSS hinread_delay
+xret_idle RET_LATE_B GO1 RET_IDLE VDD VSS hinread_nor2
+
+* Clock gate. In SLEEP and RET the internal clock is held high, so the master of every register
+* stays closed while the pins toggle. CLK sits on the lower PMOS and the NMOS sized as the
+* predriver it replaces, so a toggling CLK draws nothing from VDD while the gate is held.
+Xclock_gate_p1 clock_gate_x SLEEP_IDLE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xclock_gate_p2 CLOCK_B CLK clock_gate_x VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xclock_gate_n1 CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclock_gate_n2 CLOCK_B SLEEP_IDLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclock_out CLOCK_B CLOCK VDD VSS hinread_drv
 
 * address and data registers
@@ -32,9 +49,12 @@ xd15_reg D15 CLOCK DR15 VDD VSS hinread_dff
 * EN and WE are decoded before they are registered, so each access starts from a flop of its
 * own that was low in every other cycle. The read and write outputs then cannot glitch when
 * WE changes from one cycle to the next.
-xen_inv EN EN_B VDD VSS hinread_inv
-xwe_inv WE WE_B VDD VSS hinread_inv
-xread_req EN_B WE READ_D VDD VSS hinread_nor2
+* SLEEP and RET block the requests at once. EN and WE sit on the lower NMOS of their NANDs, so
+* while asleep their toggling moves no internal node.
+xen_gate AWAKE EN EN_B VDD VSS hinread_nand2
+xwe_gate AWAKE WE WE_B VDD VSS hinread_nand2
+xwe_inv WE_B WE_AWAKE VDD VSS hinread_inv
+xread_req EN_B WE_AWAKE READ_D VDD VSS hinread_nor2
 xwrite_req EN_B WE_B WRITE_D VDD VSS hinread_nor2
 
 * The two access flops are the one-shot. The end of the delay line resets them, and the reset

@@ -23,7 +23,7 @@ def test_each_block_has_one_measured_branch():
         assert sum(line.startswith(f'echo "{block}_ua = ') for line in lines) == 1
     macro = [line for line in lines if line.startswith("xmacro ")]
     supplies = " ".join(f"vdd_{block}" for block in gen_leakage_split.BLOCKS)
-    assert len(macro) == 1 and macro[0].endswith(f" sleep {supplies} 0 hinread_split")
+    assert len(macro) == 1 and macro[0].endswith(f" sleep ret {supplies} 0 hinread_split")
     on_supply = [line.split()[0] for line in lines if line.startswith("v_") and "vdd" in line.split()[1:3]]
     assert sorted(on_supply) == sorted(["v_dd", *(f"v_{block}" for block in gen_leakage_split.BLOCKS)])
 
@@ -35,10 +35,10 @@ def test_every_instance_sits_on_its_own_block_supply():
     columns = [line for line in words if line[0].startswith("xcol")]
     assert len(columns) == gen_top.BITS
     for line in columns:
-        assert line[1 + pins.index("VDDA")] == "VDD_ARRAY"
+        assert line[1 + pins.index("VDDA")] == "VDDA"
         assert line[1 + pins.index("VDD")] == "VDD_SENSE"
     expected = {"xwd": "VDD_WRITE", "xq": "VDD_OUTPUT", "xctrl": "VDD_CONTROL", "xdec": "VDD_DECODER",
-                "xladder": "VDD_REFERENCE", "xbias": "VDD_REFERENCE"}
+                "xladder": "VDD_REFERENCE", "xbias": "VDD_REFERENCE", "xretention": "VDD_ARRAY"}
     for prefix, net in expected.items():
         chosen = [line for line in words if line[0].rstrip("0123456789") == prefix]
         assert chosen and all(net in line for line in chosen), prefix

@@ -34,7 +34,9 @@ def column_net(bit, path):
 
 @dataclasses.dataclass(frozen=True)
 class Cycle:
-    kind: str  # idle, write or read
+    # idle, write, read or wait (no clock edge); held_write and held_read drive the pins of an access
+    # while SLEEP or RET blocks it; wake_read is a read inside the wait after a wake, not an error if wrong
+    kind: str
     address: int = 0
     data: int = 0  # written data, or the data a read must return
 
@@ -46,14 +48,22 @@ class Schedule:
     cycles: tuple
     first_edge: float
     supply_steps: tuple = ()  # (time, 1 for the stepped level or 0 for the corner's vdd)
-    settings: tuple = ((0.0, REFERENCE_CODE, 0),)  # (time, reference code, sleep) from that time on
+    # (time, reference code, sleep) or (time, reference code, sleep, ret) from that time on
+    settings: tuple = ((0.0, REFERENCE_CODE, 0),)
+    # the first fast_count cycles run at fast_period (the power bench's fill), the rest at period
+    fast_count: int = 0
+    fast_period: float = 20e-9
 
     def setting(self, when):
         """Reference code and sleep level in force at a time."""
-        return [entry for entry in self.settings if entry[0] <= when][-1][1:]
+        return [entry for entry in self.settings if entry[0] <= when][-1][1:3]
 
     def clock_rise(self, index):
-        return self.first_edge + index * self.period
+        fast = min(index, self.fast_count)
+        return self.first_edge + fast * self.fast_period + (index - fast) * self.period
+
+    def cycle_period(self, index):
+        return self.fast_period if index < self.fast_count else self.period
 
     @property
     def stop(self):
@@ -144,8 +154,12 @@ def power_schedule():
             measured.append(Cycle("read", word, checkerboard(word)))
         else:
             measured.append(Cycle("write", word, checkerboard(word) ^ ALL_ONES))
+    # The fill runs at the 20 ns cycle, which the macro bench already proves, to keep the run short
     fill = [dataclasses.replace(cycle) for cycle in fill_cycles()]
-    return Schedule("power", 50e-9, tuple(fill + measured), 26e-9), len(fill)
+    return Schedule("power", 50e-9, tuple(fill + measured), 11e-9, fast_count=len(fill)), len(fill)
+
+
+ACCESSES = ("read", "write", "held_read", "held_write", "wake_read")
 
 
 def pin_levels(schedule):
@@ -154,11 +168,11 @@ def pin_levels(schedule):
     previous = {"EN": 0, "WE": 0, **{f"A{bit}": 0 for bit in range(4)}, **{f"D{bit}": 0 for bit in range(BITS)}}
     for cycle in schedule.cycles:
         now = dict(previous)
-        now["EN"] = int(cycle.kind in ("read", "write"))
+        now["EN"] = int(cycle.kind in ACCESSES)
         if now["EN"]:
-            now["WE"] = int(cycle.kind == "write")
+            now["WE"] = int(cycle.kind in ("write", "held_write"))
             now.update({f"A{bit}": (cycle.address >> bit) & 1 for bit in range(4)})
-        if cycle.kind == "write":
+        if cycle.kind in ("write", "held_write"):
             now.update({f"D{bit}": (cycle.data >> bit) & 1 for bit in range(BITS)})
         levels.append(now)
         previous = now
@@ -177,7 +191,7 @@ def input_sources(schedule):
         for index, level in enumerate(levels):
             new = level[pin]
             if new != old:
-                when = schedule.clock_rise(index) - schedule.period / 2
+                when = schedule.clock_rise(index) - schedule.cycle_period(max(index - 1, 0)) / 2
                 points += [(when, "{%s}" % ("vdd" if old else "0")), (when + EDGE, "{%s}" % ("vdd" if new else "0"))]
                 old = new
         if len(points) == 1:
@@ -191,7 +205,7 @@ def input_sources(schedule):
         if cycle.kind == "wait":
             continue
         rise = schedule.clock_rise(index)
-        fall = rise + schedule.period / 2
+        fall = rise + schedule.cycle_period(index) / 2
         clock += [(rise, "{0}"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "{0}")]
     lines.append(f"v_clk s_clk 0 {pwl(clock)}")
     lines.append(f"r_clk s_clk clk {SOURCE_OHMS}")
@@ -199,10 +213,11 @@ def input_sources(schedule):
 
 
 def static_pins(settings):
-    """REF and SLEEP, which the macro does not register, from a list of (time, code, sleep)."""
-    lines = ["* static pins: reference code and sleep"]
-    levels = {f"ref{bit}": [(time, (code >> bit) & 1) for time, code, _ in settings] for bit in range(3)}
-    levels["sleep"] = [(time, sleep) for time, _, sleep in settings]
+    """REF, SLEEP and RET, which the macro does not register, from a list of (time, code, sleep[, ret])."""
+    lines = ["* static pins: reference code, sleep and retention"]
+    levels = {f"ref{bit}": [(entry[0], (entry[1] >> bit) & 1) for entry in settings] for bit in range(3)}
+    levels["sleep"] = [(entry[0], entry[2]) for entry in settings]
+    levels["ret"] = [(entry[0], entry[3] if len(entry) > 3 else 0) for entry in settings]
     for pin, steps in levels.items():
         points, old = [(0, "{%s}" % ("vdd" if steps[0][1] else "0"))], steps[0][1]
         for time, new in steps[1:]:
@@ -231,7 +246,7 @@ def supply(schedule):
 
 def macro_instance():
     pins = ("clk en we " + " ".join(f"a{bit}" for bit in range(4)) + " " + " ".join(f"d{bit}" for bit in range(BITS)) + " "
-            + " ".join(f"q{bit}" for bit in range(BITS)) + " ref0 ref1 ref2 sleep vdd 0")
+            + " ".join(f"q{bit}" for bit in range(BITS)) + " ref0 ref1 ref2 sleep ret vdd 0")
     lines = [f"xmacro {pins} hinread"]
     lines += [f"c_q{bit} q{bit} 0 {Q_LOAD}" for bit in range(BITS)]
     return lines
@@ -279,22 +294,146 @@ def power_deck():
     return "\n".join(lines) + "\n"
 
 
+def held_cycles(count, first=0):
+    """Accesses that SLEEP or RET must block: reads and writes of changing words, with idle cycles between,
+    so that CLK, EN, WE, A and D all toggle."""
+    kinds = ("held_write", "held_read", "idle", "held_read", "held_write")
+    cycles = []
+    for index in range(first, first + count):
+        word = (5 * index + 3) % WORDS
+        cycles.append(Cycle(kinds[index % len(kinds)], word, (0x1234 * (index + 1)) & ALL_ONES))
+    return cycles
+
+
+def stored(word):
+    """Data that the standby and retention benches set into every cell before the run."""
+    return checkerboard(word)
+
+
+def cell_nodesets():
+    """Every cell set to its stored word by .nodeset, which guides the operating point and holds nothing."""
+    lines = ["* Every cell starts with the checkerboard. .nodeset only guides the operating point, so a high node",
+             "* is given 1.5 V at every supply (ngspice reads no parameter there)."]
+    for row in range(WORDS):
+        for bit in range(BITS):
+            one = (stored(row) >> bit) & 1
+            q, qb = ("1.5", "0") if one else ("0", "1.5")
+            lines.append(f".nodeset v({column_net(bit, f'xcell{row}.q')})={q} v({column_net(bit, f'xcell{row}.qb')})={qb}")
+    return lines
+
+
+# The standby current is averaged once the first held cycles have passed
+LEAKAGE_CYCLES = 16
+LEAKAGE_SKIP = 4
+
+
+def leakage_schedule():
+    settings = ((0.0, REFERENCE_CODE, 1, 0),)
+    return Schedule("leakage", 20e-9, tuple(held_cycles(LEAKAGE_CYCLES)), 11e-9, settings=settings)
+
+
 def leakage_deck():
-    cycles = fill_cycles()
-    schedule = Schedule("leakage", 20e-9, tuple(cycles), 11e-9)
-    asleep = schedule.stop + 20e-9
-    stop = asleep + 1.5e-6
-    schedule = dataclasses.replace(schedule, settings=((0.0, REFERENCE_CODE, 0), (asleep, REFERENCE_CODE, 1)))
+    schedule = leakage_schedule()
+    start, stop = schedule.clock_rise(LEAKAGE_SKIP), schedule.stop
     lines = ["hinread standby current in SLEEP", HEADER,
-             "* Every word holds the checkerboard before SLEEP rises; the current is averaged after VREF and the bias",
-             "* lines have decayed.", *INCLUDES, ".option num_threads=1 klu", ""]
+             "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
+             "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
+             *INCLUDES, ".option num_threads=1 klu", ""]
+    lines += cell_nodesets() + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
-    lines += macro_instance() + ["", f".tran 2n {stop:.4e}", "",
+    lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd)", "run",
-                                 f"meas tran standby_current avg i(v_dd) from={stop - 0.2e-6:.4e} to={stop:.4e}",
+                                 f"meas tran standby_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
                                  "let standby_ua = -standby_current * 1e6",
                                  "echo \"standby_ua = $&standby_ua\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Retention: the run starts in RET, so the operating point gives VDDA its settled level. Both waits
+# after RET falls are the datasheet's 2 us; reads inside the first one find the wake time.
+RETENTION_HOLD = 15          # held cycles at the start, the current averaged over the last ten
+RETENTION_SKIP = 5
+WAKE_WAIT = 100              # 2 us of 20 ns cycles
+WAKE_READ_EVERY = 10         # a read every 200 ns while waking
+ENTRY_HOLD = 5               # held cycles after each RET that rises during an access
+WRITTEN = ((0, 0x0000), (1, ALL_ONES), (2, 0x3C3C), (3, 0xC3C3))
+ENTRY_WRITE = (4, 0xA5A5)
+# RET rises this long after the clock edge of the entry write, while WWL is high
+RET_AFTER_WRITE = 1e-9
+# RET rises this long after the clock edge of the entry read, just after LAT at the corner: LAT rises
+# about 1.4 ns after CLK at ff, 2.3 ns at tt and 3.5 ns at ss (read timing note)
+RET_AFTER_READ = "{vdd > 1.9 ? 1.6e-9 : (vdd > 1.7 ? 2.5e-9 : 3.7e-9)}"
+
+
+def retention_schedule():
+    """Cycles and marks of the retention bench.
+
+    marks: hold (first held cycle), wake (first wait cycle after RET falls), entry_write, entry_read and
+    the cycles where RET falls after each entry."""
+    marks = {}
+    cycles = list(held_cycles(RETENTION_HOLD))
+    marks["wake"] = len(cycles)
+    for index in range(WAKE_WAIT):
+        if index % WAKE_READ_EVERY == WAKE_READ_EVERY - 1:
+            word = 5 + (index // WAKE_READ_EVERY) % 11
+            cycles.append(Cycle("wake_read", word, stored(word)))
+        else:
+            cycles.append(Cycle("wait"))
+    cycles += [Cycle("read", 5, stored(5))]
+    cycles += [Cycle("write", word, data) for word, data in WRITTEN]
+    marks["entry_write"] = len(cycles)
+    cycles.append(Cycle("write", *ENTRY_WRITE))
+    cycles += held_cycles(ENTRY_HOLD, 1)
+    marks["after_write"] = len(cycles)
+    cycles += [Cycle("wait")] * WAKE_WAIT
+    cycles += [Cycle("read", word, data) for word, data in WRITTEN + (ENTRY_WRITE,)]
+    cycles += [Cycle("read", word, stored(word)) for word in (6, 15)]
+    marks["entry_read"] = len(cycles)
+    cycles.append(Cycle("read", 1, ALL_ONES))
+    cycles += held_cycles(ENTRY_HOLD, 2)
+    schedule = Schedule("retention", 20e-9, tuple(cycles), 11e-9)
+    rise = schedule.clock_rise
+    settings = ((0.0, REFERENCE_CODE, 0, 1), (rise(marks["wake"]) - 10e-9, REFERENCE_CODE, 0, 0),
+                (rise(marks["entry_write"]) + RET_AFTER_WRITE, REFERENCE_CODE, 0, 1),
+                (rise(marks["after_write"]) - 10e-9, REFERENCE_CODE, 0, 0),
+                (rise(marks["entry_read"]), REFERENCE_CODE, 0, 1))
+    return dataclasses.replace(schedule, settings=settings), marks
+
+
+def retention_deck():
+    schedule, marks = retention_schedule()
+    start, stop = schedule.clock_rise(RETENTION_SKIP), schedule.clock_rise(RETENTION_HOLD)
+    nodes = " ".join(f"v({node})" for node in retention_saves())
+    lines = ["hinread retention: held data, blocked accesses, wake and RET during a write and a read", HEADER,
+             "* RET is high from the start, so the operating point gives VDDA its settled retention level.",
+             *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}", ""]
+    lines += cell_nodesets() + [""]
+    # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
+    entry = schedule.clock_rise(marks["entry_read"])
+    pins = static_pins(schedule.settings)
+    plain = f"{entry:.4e} {{0}} {entry + EDGE:.4e} {{vdd}}"
+    late = f"{{{entry:.4e}+ret_after_read}} {{0}} {{{entry + EDGE:.4e}+ret_after_read}} {{vdd}}"
+    if sum(line.count(plain) for line in pins) != 1:
+        raise ValueError("the entry read's RET edge is not in the static pins")
+    pins = [line.replace(plain, late) for line in pins]
+    lines += supply(schedule) + [""] + input_sources(schedule) + [""] + pins + [""]
+    lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e}", "",
+                                 ".control", f"save i(v_dd) {nodes}", "run",
+                                 f"meas tran retention_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
+                                 "let retention_ua = -retention_current * 1e6",
+                                 "echo \"retention_ua = $&retention_ua\"",
+                                 "set filetype=binary", f"write {schedule.name}.raw {nodes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention_saves():
+    nodes = ["clk", "vdd", "ret", "xmacro.lat", "xmacro.vref", "xmacro.wde", "xmacro.vdda", "xmacro.ret_idle",
+             "xmacro.eq"]
+    nodes += [f"q{bit}" for bit in range(BITS)]
+    nodes += [column_net(bit, "rbl") for bit in range(BITS)]
+    nodes += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]
+    nodes += [column_net(bit, f"xcell{row}.q") for bit in WATCHED_COLUMNS for row in range(WORDS)]
+    return nodes
 
 
 def decks():
@@ -306,6 +445,7 @@ def decks():
         "settle.sp": macro_deck(settle_schedule(), "hinread reference settling after REF steps and SLEEP"),
         "power.sp": power_deck(),
         "leakage.sp": leakage_deck(),
+        "retention.sp": retention_deck(),
     }
 
 

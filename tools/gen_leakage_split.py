@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Supply branches, in the order of the split top level's ports
 BLOCKS = {
-    "array": "bit cells (column VDDA)",
+    "array": "bit cells, fed through the retention block",
     "decoder": "row decoder and wordline drivers",
     "control": "input registers and read and write timing",
     "sense": "sense amplifiers and RBL precharge (column VDD)",
@@ -23,7 +23,7 @@ BLOCKS = {
     "reference": "ladder and bias",
 }
 INSTANCES = {"xctrl": "control", "xdec": "decoder", "xladder": "reference", "xbias": "reference",
-             "xwd": "write", "xq": "output"}
+             "xwd": "write", "xq": "output", "xretention": "array"}
 
 
 def supply(block):

@@ -7,13 +7,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "spice" / "hinread_rowdec.spice"
 ROWS = 16
 
-# wordline drivers: (PMOS width, NMOS width, reason)
-READ_DRIVER = (4.0, 1.8, "100 ps edges into 16 read-port gates and 12 fF of wire")
-WRITE_DRIVER = (5.5, 2.5, "100 ps edges into 32 access gates and 12 fF of wire")
+# wordline drivers: (PMOS width, NMOS width, reason). Every wordline rests low, so the PMOS is off
+# whenever the macro is idle and is drawn hvt.
+READ_DRIVER = (6.0, 1.8, "100 ps edges into 16 read-port gates and 12 fF of wire, hvt PMOS 1.5x wide")
+WRITE_DRIVER = (8.0, 2.5, "100 ps edges into 32 access gates and 12 fF of wire, hvt PMOS 1.5x wide")
 
 
 def mosfet(name, drain, gate, source, body, kind, width, reason):
-    model = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}[kind]
+    model = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_hvt"}[kind]
     area = round(width * 0.29, 4)
     perimeter = round(2 * (width + 0.29), 4)
     return (f"X{name} {drain} {gate} {source} {body} {model} W={width} L=0.15 "

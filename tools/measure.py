@@ -201,21 +201,113 @@ def settle_report(figures, schedule):
                      for name, value in zip(names, figures["vref_error_mv"]) if name != "start"]
 
 
+def _levels(signals, when):
+    """The sixteen Q levels at a time."""
+    time = vector(signals, "time")
+    return [sample(time, vector(signals, f"q{bit}"), when) for bit in range(gen_benches.BITS)]
+
+
+def _wrong_bits(levels, data, vdd):
+    return sum(abs(level - ((data >> bit) & 1) * vdd) > 0.1 * vdd for bit, level in enumerate(levels))
+
+
+def retention_figures(signals, schedule, marks):
+    """Errors, wake time, VDDA and the entry write's WDE margin of one run of the retention bench.
+
+    Reads after each wait are judged like the macro's. A held access counts an error for any wordline
+    that rises in its cycle and for any Q that moves. Wake reads are not judged: the first of them from
+    which every later read is right sets the wake time, counted from the fall of RET."""
+    time = vector(signals, "time")
+    supply = vector(signals, "vdd")
+    clock = vector(signals, "clk")
+    ret = vector(signals, "ret")
+    lines = [vector(signals, f"xmacro.{kind}wl{row}") for kind in "rw" for row in range(gen_benches.WORDS)]
+    figures = {"errors": 0, "wake": []}
+    woke = crossing(time, ret, sample(time, supply, 0.0) / 2, 0.0, schedule.clock_rise(marks["wake"]), False)
+    if woke is None:
+        raise MeasureError("RET did not fall before the wake")
+    wake_reads = [index for index, cycle in enumerate(schedule.cycles) if cycle.kind == "wake_read"]
+    if not wake_reads:
+        raise MeasureError("the schedule has no wake reads")
+    # the first read after the wait closes the wake
+    closing = next(index for index in range(wake_reads[-1], len(schedule.cycles)) if schedule.cycles[index].kind == "read")
+    held_q = None
+    for index, cycle in enumerate(schedule.cycles):
+        if cycle.kind == "wait":
+            continue
+        start = schedule.clock_rise(index)
+        stop = start + schedule.period
+        vdd = sample(time, supply, start)
+        edge = crossing(time, clock, vdd / 2, start - schedule.period / 4, stop, True)
+        if edge is None:
+            raise MeasureError(f"cycle {index}: no clock edge")
+        settled = stop - 1e-9
+        if cycle.kind.startswith("held"):
+            if held_q is None:
+                held_q = _levels(signals, edge)
+            span = (time >= edge) & (time <= stop)
+            figures["errors"] += sum(int(numpy.max(line[span]) > vdd / 2) for line in lines)
+            now = _levels(signals, settled)
+            figures["errors"] += sum(abs(a - b) > 0.1 * vdd for a, b in zip(now, held_q))
+            continue
+        held_q = None
+        if cycle.kind not in ("read", "wake_read"):
+            continue
+        wrong = _wrong_bits(_levels(signals, settled), cycle.data, vdd)
+        if cycle.kind == "read":
+            figures["errors"] += wrong
+        if cycle.kind == "wake_read" or index == closing:
+            figures["wake"].append(((edge - woke) * 1e9, wrong == 0))
+    entry = schedule.clock_rise(marks["entry_write"])
+    row = schedule.cycles[marks["entry_write"]].address
+    vdd = sample(time, supply, entry)
+    wordline = vector(signals, f"xmacro.wwl{row}")
+    closed = crossing(time, wordline, vdd / 2, entry, entry + schedule.period, False)
+    released = crossing(time, vector(signals, "xmacro.wde"), vdd / 2, entry, entry + schedule.period, False)
+    if closed is None or released is None:
+        raise MeasureError("the write that RET interrupts has no WWL or WDE pulse")
+    figures["entry_wde_after_wwl_ns"] = (released - closed) * 1e9
+    figures["vdda_start_v"] = sample(time, vector(signals, "xmacro.vdda"), schedule.clock_rise(0))
+    return figures
+
+
+def retention_report(figures):
+    wake = figures["wake"]
+    if not wake:
+        raise MeasureError("no read after the wake")
+    first = None
+    for when, right in wake:
+        if not right:
+            first = None
+        elif first is None:
+            first = when
+    lines = [f"errors = {figures['errors']}"]
+    # with no right read at all, the wake is taken as the last read's time, so the row fails
+    lines.append(f"wake_ns = {first if first is not None else wake[-1][0] + 1e3:.1f}")
+    lines.append(f"entry_wde_after_wwl_ns = {figures['entry_wde_after_wwl_ns']:.4f}")
+    lines.append(f"vdda_start_v = {figures['vdda_start_v']:.4f}")
+    return lines
+
+
 SCHEDULES = {"macro": gen_benches.macro_schedule, "bounce": gen_benches.bounce_schedule,
              "settle": gen_benches.settle_schedule, "timing": gen_benches.timing_schedule}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(SCHEDULES))
+    parser.add_argument("bench", choices=sorted(SCHEDULES) + ["retention"])
     parser.add_argument("--raw", help="waveform file (default: BENCH.raw in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
     try:
         signals = read_raw(raw)
-        schedule = SCHEDULES[args.bench]()
-        figures = macro_figures(signals, schedule)
-        lines = settle_report(figures, schedule) if args.bench == "settle" else report(figures)
+        if args.bench == "retention":
+            schedule, marks = gen_benches.retention_schedule()
+            lines = retention_report(retention_figures(signals, schedule, marks))
+        else:
+            schedule = SCHEDULES[args.bench]()
+            figures = macro_figures(signals, schedule)
+            lines = settle_report(figures, schedule) if args.bench == "settle" else report(figures)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
