@@ -33,6 +33,7 @@ SIZES = {
 }
 
 LVT = {"mirror", "eq_p"}
+HVT = {"cell_pullup", "eq_inv_p", "out_p"}
 TAIL_UNITS = 8
 
 
@@ -53,7 +54,7 @@ def drawable():
 # sky130 layers
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+NSDM, PSDM, NPC, LVTN, HVTP = (93, 44), (94, 20), (95, 20), (125, 44), (78, 44)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 PITCH = 4.6          # column width
@@ -236,6 +237,9 @@ def bitcell(labels=False):
     p, pg = c.row(a[1] - 0.145, p_bottom, pullup, ["q", 0.15, "vdda", 0.15, "qb"], kind="p")
     c.box(NSDM, a[0], bottom - 0.125, b[2], bottom + wide + 0.125)
     c.box(NWELL, 0, p_bottom - 0.18, PITCH, height + 0.33)
+    if "cell_pullup" in HVT:
+        # up to the shared rail, so it merges with the mirrored neighbour's
+        c.box(HVTP, 0, p_bottom - 0.18, PITCH, height)
     a_mid, b_mid, p_mid = bottom + wide / 2, bottom + narrow / 2, p_bottom + pullup / 2
 
     # write word line gates down to their pads
@@ -464,6 +468,8 @@ def load(c, y, lines):
     n_top = top - 0.6
     c.row(CENTRE - 0.645, n_top - width_n, width_n, ["vss", SIZES["eq_inv_n"][1], "eq_b"])
     c.box(POLY, inverter[0] - 0.075, n_top, inverter[0] + 0.075, top)
+    if "eq_inv_p" in HVT:
+        c.box(HVTP, 0, top - 0.18, PITCH, top + width_p + 0.18)
     pad = top - 0.32
     c.poly_contact(inverter[0], pad, li_along="x")
     c.mcon(inverter[0], pad, along="x")
@@ -726,6 +732,9 @@ def latch(c, y, lines):
     c.row(t[7] - 0.145, n_top - width_n, width_n, ["OUTN", length, "vss"], space=0.07)
     well_bottom = p_top - width_p - 0.18
     c.box(NWELL, 0, well_top, PITCH, well_bottom)
+    if "out_p" in HVT:
+        # 0.18 clear of the reset gates above, which stay standard vt
+        c.box(HVTP, 0, p_top + 0.18, PITCH, well_bottom)
     for gate, target in ((gate_left[0], t[3]), (gate_right[0], t[6])):
         c.box(POLY, gate - 0.075, n_top - width_n, gate + 0.075, p_top - width_p)
         c.poly_contact(gate, pad, along="x", li_along="x")

@@ -13,6 +13,7 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 STYLE = {
     (64, 20): ("#c8c8ff", 0.35, "n-well"),
     (125, 44): ("#ff80ff", 0.25, "lvtn"),
+    (78, 44): ("#ffd92f", 0.3, "hvtp"),
     (65, 20): ("#2ca02c", 0.7, "diffusion"),
     (65, 44): ("#98df8a", 0.7, "tap"),
     (66, 20): ("#d62728", 0.7, "poly"),
