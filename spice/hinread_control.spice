@@ -63,15 +63,11 @@ xwrite_req EN_B WE_B WRITE_D VDD VSS hinread_nor2
 xread_reg READ_D CLOCK RESET READ VDD VSS hinread_dffr
 xwrite_reg WRITE_D CLOCK RESET WRITE VDD VSS hinread_dffr
 
-* start of the delay line; seven inverters put TAP0 about 0.4 ns after TAIL at tt
+* Start of the delay line. Three hvt inverters put TAP0 about 1 ns after TAIL at ss.
 xgo_or READ WRITE GO_B VDD VSS hinread_nor2
 xgo1 GO_B GO1 VDD VSS hinread_inv
 xgo2 GO1 GO2 VDD VSS hinread_inv
-xgo3 GO2 GO3 VDD VSS hinread_inv
-xgo4 GO3 GO4 VDD VSS hinread_inv
-xgo5 GO4 GO5 VDD VSS hinread_inv
-xgo6 GO5 GO6 VDD VSS hinread_inv
-xgo7 GO6 TAP0 VDD VSS hinread_inv
+xgo3 GO2 TAP0 VDD VSS hinread_inv
 
 * delay line, about 0.37 ns a stage at tt
 xline1 TAP0 TAP1 VDD VSS hinread_delay

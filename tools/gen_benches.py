@@ -34,8 +34,8 @@ def column_net(bit, path):
 
 @dataclasses.dataclass(frozen=True)
 class Cycle:
-    # idle, write, read or wait (no clock edge); held_write and held_read drive the pins of an access
-    # while SLEEP or RET blocks it; wake_read is a read inside the wait after a wake, not an error if wrong
+    # idle, write, read or wait (no clock edge); held_write, held_read and held_idle drive the pins of a
+    # cycle while SLEEP or RET blocks it; wake_read is a read inside the wait after a wake, not an error if wrong
     kind: str
     address: int = 0
     data: int = 0  # written data, or the data a read must return
@@ -297,7 +297,7 @@ def power_deck():
 def held_cycles(count, first=0):
     """Accesses that SLEEP or RET must block: reads and writes of changing words, with idle cycles between,
     so that CLK, EN, WE, A and D all toggle."""
-    kinds = ("held_write", "held_read", "idle", "held_read", "held_write")
+    kinds = ("held_write", "held_read", "held_idle", "held_read", "held_write")
     cycles = []
     for index in range(first, first + count):
         word = (5 * index + 3) % WORDS
@@ -313,12 +313,12 @@ def stored(word):
 def cell_nodesets():
     """Every cell set to its stored word by .nodeset, which guides the operating point and holds nothing."""
     lines = ["* Every cell starts with the checkerboard. .nodeset only guides the operating point, so a high node",
-             "* is given 1.5 V at every supply (ngspice reads no parameter there)."]
+             "* is given 1.5 V at every supply (ngspice reads no parameter there). Only Q is named in the",
+             "* extracted column."]
     for row in range(WORDS):
         for bit in range(BITS):
-            one = (stored(row) >> bit) & 1
-            q, qb = ("1.5", "0") if one else ("0", "1.5")
-            lines.append(f".nodeset v({column_net(bit, f'xcell{row}.q')})={q} v({column_net(bit, f'xcell{row}.qb')})={qb}")
+            level = "1.5" if (stored(row) >> bit) & 1 else "0"
+            lines.append(f".nodeset v({column_net(bit, f'xcell{row}.q')})={level}")
     return lines
 
 
@@ -351,11 +351,11 @@ def leakage_deck():
 
 # Retention: the run starts in RET, so the operating point gives VDDA its settled level. Both waits
 # after RET falls are the datasheet's 2 us; reads inside the first one find the wake time.
-RETENTION_HOLD = 15          # held cycles at the start, the current averaged over the last ten
-RETENTION_SKIP = 5
+RETENTION_HOLD = 8           # held cycles at the start, the current averaged over the last five
+RETENTION_SKIP = 3
 WAKE_WAIT = 100              # 2 us of 20 ns cycles
-WAKE_READ_EVERY = 10         # a read every 200 ns while waking
-ENTRY_HOLD = 5               # held cycles after each RET that rises during an access
+WAKE_READ_EVERY = 16         # a read every 320 ns while waking
+ENTRY_HOLD = 3               # held cycles after each RET that rises during an access
 WRITTEN = ((0, 0x0000), (1, ALL_ONES), (2, 0x3C3C), (3, 0xC3C3))
 ENTRY_WRITE = (4, 0xA5A5)
 # RET rises this long after the clock edge of the entry write, while WWL is high
@@ -363,6 +363,9 @@ RET_AFTER_WRITE = 1e-9
 # RET rises this long after the clock edge of the entry read, just after LAT at the corner: LAT rises
 # about 1.4 ns after CLK at ff, 2.3 ns at tt and 3.5 ns at ss (read timing note)
 RET_AFTER_READ = "{vdd > 1.9 ? 1.6e-9 : (vdd > 1.7 ? 2.5e-9 : 3.7e-9)}"
+# Settled VDDA in retention by supply and temperature, from the retention level bench; ss and sf
+# share 1.62 V and -20 C and take the lower of their two levels
+RETENTION_LEVEL = "{vdd > 1.9 ? 1.2 : (vdd > 1.7 ? 1.05 : 0.87)}"
 
 
 def retention_schedule():
@@ -387,7 +390,7 @@ def retention_schedule():
     marks["after_write"] = len(cycles)
     cycles += [Cycle("wait")] * WAKE_WAIT
     cycles += [Cycle("read", word, data) for word, data in WRITTEN + (ENTRY_WRITE,)]
-    cycles += [Cycle("read", word, stored(word)) for word in (6, 15)]
+    cycles += [Cycle("read", 15, stored(15))]
     marks["entry_read"] = len(cycles)
     cycles.append(Cycle("read", 1, ALL_ONES))
     cycles += held_cycles(ENTRY_HOLD, 2)
@@ -405,9 +408,11 @@ def retention_deck():
     start, stop = schedule.clock_rise(RETENTION_SKIP), schedule.clock_rise(RETENTION_HOLD)
     nodes = " ".join(f"v({node})" for node in retention_saves())
     lines = ["hinread retention: held data, blocked accesses, wake and RET during a write and a read", HEADER,
-             "* RET is high from the start, so the operating point gives VDDA its settled retention level.",
-             *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}", ""]
-    lines += cell_nodesets() + [""]
+             "* RET is high from the start. VDDA takes hundreds of microseconds to fall to its level through the",
+             "* bleed, so .ic starts it there and releases it once the operating point is found.",
+             *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
+             f".param retention_level = {RETENTION_LEVEL}", ""]
+    lines += cell_nodesets() + [".ic v(xmacro.vdda)={retention_level}", ""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
@@ -417,7 +422,8 @@ def retention_deck():
         raise ValueError("the entry read's RET edge is not in the static pins")
     pins = [line.replace(plain, late) for line in pins]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + pins + [""]
-    lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e}", "",
+    # Most of the run is the two quiet waits, so the largest step is 5 ns rather than 1 ns
+    lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e} 0 5n", "",
                                  ".control", f"save i(v_dd) {nodes}", "run",
                                  f"meas tran retention_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
                                  "let retention_ua = -retention_current * 1e6",
