@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: characterise the blocks at the corner, read with the model in Icarus and with transistors."""
+"""Model bench: characterise the blocks at the corner, read with the model in Icarus and with transistors,
+and hold the model's VREF after SLEEP falls against the transistor ladder's."""
 
 import pathlib
 import re
@@ -14,17 +15,17 @@ import characterise  # noqa: E402
 from measure import MeasureError, read_raw  # noqa: E402
 
 
-def icarus(folder, top, sources, params):
+def icarus(folder, top, sources, params, arguments=()):
     image = folder / f"{top}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources], cwd=ROOT,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise characterise.CharacteriseError(f"{top} does not compile: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], cwd=ROOT, capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
     output = result.stdout + result.stderr
     (folder / f"{top}.log").write_text(output)
-    if result.returncode != 0 or "FATAL" in output:
+    if result.returncode != 0 or "FATAL" in output or "VVP ERROR" in output:
         raise characterise.CharacteriseError(f"{top} stopped: {output.strip().splitlines()[-1] if output.strip() else result.returncode}")
     return output
 
@@ -35,6 +36,28 @@ def model_access(folder, params):
     if len(values) < 2:
         raise characterise.CharacteriseError("the model's read printed fewer than two access times")
     return max(values[1:])
+
+
+def model_wake(folder, params):
+    """The model's VREF after SLEEP falls, through the ladder run's stimulus: (s after the fall, V) pairs."""
+    times = {"step_ns": characterise.LADDER_STEP, "sleep_ns": characterise.LADDER_SLEEP,
+             "wake_ns": characterise.LADDER_WAKE}
+    output = icarus(folder, "hinread_model_wake_tb", ["model/wake_tb.sv", "model/hinread_model.sv"], params,
+                    [f"+{name}={round(value * 1e9)}" for name, value in times.items()])
+    return parse_wake(output)
+
+
+def parse_wake(output):
+    lines = re.findall(r"^wake .*$", output, re.MULTILINE)
+    trace = []
+    for line in lines:
+        found = re.fullmatch(r"wake after_ns=(\d+) vref_v=(\S+)", line)
+        if not found:
+            raise characterise.CharacteriseError(f"unreadable line from the model: {line}")
+        trace.append((int(found.group(1)) * 1e-9, float(found.group(2))))
+    if not trace:
+        raise characterise.CharacteriseError("the model printed no VREF after SLEEP fell")
+    return trace
 
 
 def transistor_access(env):
@@ -60,10 +83,15 @@ def main():
         params = env.folder / "model.params"
         characterise.write_params(params, figures, characterise.params_title())
         model = model_access(env.folder, params)
+        wake = characterise.wake_errors(read_raw(env.folder / "ladder.raw"), model_wake(env.folder, params))
         transistor = transistor_access(env) * 1e9
     except (characterise.CharacteriseError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    print(f"tau_sleep {figures['tau_sleep'] * 1e9:.1f} ns, tau_wake {figures['tau_wake'] * 1e9:.1f} ns")
+    for after, error in wake:
+        print(f"wake_error_mv = {abs(error) * 1e3:.3f}")
+        print(f"  {after * 1e9:.0f} ns after SLEEP falls at code 7: model less transistors {error * 1e3:+.3f} mV")
     print(f"access_model_ns = {model:.4f}")
     print(f"access_transistor_ns = {transistor:.4f}")
     print(f"error_pct = {abs(model - transistor) / transistor * 100:.3f}")

@@ -237,6 +237,8 @@ LADDER_STEP = 1e-6      # REF from code 0 to 7
 LADDER_SLEEP = 6e-6     # SLEEP rises
 LADDER_WAKE = 8e-6      # SLEEP falls
 LADDER_STOP = 14e-6
+# Times after SLEEP falls at which the model's VREF is held against the transistors'
+WAKE_CHECKS = (0.0, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
 
 
 def ladder_deck(env, raw="ladder.raw"):
@@ -291,6 +293,48 @@ def ladder_figures(signals, vdd):
     settle = {"settle_code_ns": settled_after(time, reference, final, band, LADDER_STEP, LADDER_SLEEP - 10e-9) * 1e9,
               "settle_sleep_ns": settled_after(time, reference, final, band, LADDER_WAKE, LADDER_STOP) * 1e9}
     return taps, reached - LADDER_STEP, settle
+
+
+def sleep_figures(signals, vdd):
+    """Time constants of VREF at code 7 rising toward VDD in SLEEP, and returning to its tap after SLEEP falls.
+
+    The ladder's enable is at the bottom of the string, so in SLEEP no current flows and the string,
+    and VREF with it, floats up to VDD.
+    """
+    time = vector(signals, "time")
+    reference = vector(signals, "vref")
+    tap = sample(time, vector(signals, "xladder.string8"), LADDER_SLEEP * 0.99)
+    start = sample(time, reference, LADDER_SLEEP * 0.999)
+    risen = sample(time, reference, LADDER_WAKE)
+    if abs(start - tap) > vdd / 45 / 4:
+        raise MeasureError(f"VREF is {abs(start - tap) * 1e3:.1f} mV off its tap when SLEEP rises")
+    if risen - start < (vdd - start) / 2:
+        raise MeasureError(f"VREF does not rise toward VDD in SLEEP ({start:.4f} V to {risen:.4f} V)")
+    rise = crossing(time, reference, vdd + (start - vdd) / numpy.e, LADDER_SLEEP, LADDER_WAKE, True)
+    fall = crossing(time, reference, tap + (risen - tap) / numpy.e, LADDER_WAKE, LADDER_STOP, False)
+    if rise is None or fall is None:
+        raise MeasureError("VREF did not come within 1/e of VDD in SLEEP or of its tap after SLEEP fell")
+    return {"tau_sleep": rise - LADDER_SLEEP, "tau_wake": fall - LADDER_WAKE}
+
+
+def wake_errors(signals, trace):
+    """Model VREF less transistor VREF at each of WAKE_CHECKS, in V.
+
+    trace holds the model's (time after SLEEP falls, VREF) pairs in s and V, on an even grid.
+    """
+    if len(trace) < 2:
+        raise CharacteriseError("the model printed no VREF after SLEEP fell")
+    times = numpy.array([point[0] for point in trace])
+    levels = numpy.array([point[1] for point in trace])
+    if numpy.any(numpy.diff(times) <= 0) or times[0] > WAKE_CHECKS[0] or times[-1] < WAKE_CHECKS[-1]:
+        raise CharacteriseError(f"the model's VREF covers {times[0] * 1e9:.0f} to {times[-1] * 1e9:.0f} ns after "
+                                f"SLEEP fell, not the checked {WAKE_CHECKS[0] * 1e9:.0f} to {WAKE_CHECKS[-1] * 1e9:.0f} ns")
+    time = vector(signals, "time")
+    reference = vector(signals, "vref")
+    if time[-1] < LADDER_WAKE + WAKE_CHECKS[-1]:
+        raise MeasureError("the ladder run ends before the last checked time after SLEEP falls")
+    return [(after, float(numpy.interp(after, times, levels)) - sample(time, reference, LADDER_WAKE + after))
+            for after in WAKE_CHECKS]
 
 
 # Sense amplifier and output latch with a driven bitline
@@ -384,7 +428,8 @@ def gm_deck(env, tap, step=0.005, raw="gm.log"):
 # Parameter file
 
 ORDER = ["vdd", "t_pre", "t_rwl", "t_eq", "t_lat", "t_q", "t_write", "read_slope", "read_kick", "leak_slope",
-         "leak_kick", *(f"tap{k}" for k in range(8)), "droop", "tau_ref", "gm", "c_out", "trip"]
+         "leak_kick", *(f"tap{k}" for k in range(8)), "droop", "tau_ref", "tau_sleep", "tau_wake", "gm", "c_out",
+         "trip"]
 
 
 def write_params(path, figures, title):
@@ -473,9 +518,11 @@ def characterise(env, stress=False, base=None):
         return figures
     figures = {"vdd": env.vdd}
     run(env, "ladder", ladder_deck(env))
-    taps, tau, _ = ladder_figures(read_raw(env.folder / "ladder.raw"), env.vdd)
+    ladder = read_raw(env.folder / "ladder.raw")
+    taps, tau, _ = ladder_figures(ladder, env.vdd)
     figures.update(taps)
     figures["tau_ref"] = tau
+    figures.update(sleep_figures(ladder, env.vdd))
     figures.update({name: value for name, value in edges.items() if name != "t_tail"})
 
     tap = taps["tap3"]

@@ -3,13 +3,16 @@
 // from RWL onward through the read port of a stored 0 (or lets the stored 1 leak), and the pair
 // integrates RBL - VREF - trip onto its output from the fall of EQ to LAT, whose sign the latch
 // passes to Q one LAT-to-Q delay later. VREF follows the ladder tap of REF with the reference's time
-// constant and dips by the sensing droop while the tails are on. Every figure comes from the
+// constant and dips by the sensing droop while the tails are on. In SLEEP or retention (RET) the
+// ladder's string floats and VREF rises toward VDD, and it returns to the tap once both fall; an
+// access then, or within the wake time after, gives X on Q and a warning. Every figure comes from the
 // parameter file written by model/characterise.py at one corner.
 `timescale 1ps / 1fs
 
 module hinread_model #(
     parameter string PARAMS = "",
-    parameter real STEP_PS = 10.0
+    parameter real STEP_PS = 10.0,
+    parameter real WAKE_NS = 2000.0
 ) (
     input  logic        CLK,
     input  logic        EN,
@@ -18,7 +21,8 @@ module hinread_model #(
     input  logic [15:0] D,
     output logic [15:0] Q,
     input  logic [2:0]  REF,
-    input  logic        SLEEP
+    input  logic        SLEEP,
+    input  logic        RET
 );
 
     localparam int WORDS = 16;
@@ -32,7 +36,7 @@ module hinread_model #(
     real leak_slope [BITS];
     real leak_kick [BITS];
     real tap [8];
-    real droop, tau_ref;
+    real droop, tau_ref, tau_sleep, tau_wake;
     real gm, c_out, trip;
 
     // State
@@ -42,9 +46,14 @@ module hinread_model #(
     real vref;
     real vref_target;
     real vref_start;
+    real vref_tau;
     realtime ref_changed;
+    realtime woken = -1.0e18;
     logic loaded = 1'b0;
     logic ref_unknown = 1'b0;
+    logic busy = 1'b0;
+    logic asleep = 1'b0;
+    logic requested = 1'b0;
 
     // Parameter file
     function automatic void fail(input string message);
@@ -59,7 +68,7 @@ module hinread_model #(
         return 8'd0;
     endfunction
 
-    localparam int FIGURES = 24;
+    localparam int FIGURES = 26;
     function automatic logic [8*64:1] figure_name(input int index);
         case (index)
             0: return "vdd";
@@ -85,7 +94,9 @@ module hinread_model #(
             20: return "tau_ref";
             21: return "gm";
             22: return "c_out";
-            default: return "trip";
+            23: return "trip";
+            24: return "tau_sleep";
+            default: return "tau_wake";
         endcase
     endfunction
 
@@ -166,7 +177,10 @@ module hinread_model #(
         gm = values[21];
         c_out = values[22];
         trip = values[23];
-        if (vdd <= 0.0 || c_out <= 0.0 || gm <= 0.0 || tau_ref <= 0.0 || t_lat <= t_eq || t_eq <= t_rwl)
+        tau_sleep = values[24];
+        tau_wake = values[25];
+        if (vdd <= 0.0 || c_out <= 0.0 || gm <= 0.0 || tau_ref <= 0.0 || tau_sleep <= 0.0 || tau_wake <= 0.0
+            || t_lat <= t_eq || t_eq <= t_rwl)
             fail($sformatf("%s: figures out of order or not positive", path));
     endfunction
 
@@ -202,7 +216,17 @@ module hinread_model #(
     function automatic real reference_now();
         real elapsed;
         elapsed = ($realtime - ref_changed) * 1.0e-12;
-        return vref_target + (vref_start - vref_target) * $exp(-elapsed / tau_ref);
+        return vref_target + (vref_start - vref_target) * $exp(-elapsed / vref_tau);
+    endfunction
+
+    // Why an access is refused, or empty: SLEEP or RET high, or within the wake time after both fell
+    function automatic string refusal();
+        realtime since;
+        if (SLEEP !== 1'b0 || RET !== 1'b0) return $sformatf("SLEEP %b RET %b", SLEEP, RET);
+        since = $realtime - woken;
+        if (since < WAKE_NS * 1.0e3)
+            return $sformatf("%.1f ns after SLEEP and RET fell, within the %.0f ns wake", since / 1.0e3, WAKE_NS);
+        return "";
     endfunction
 
     initial begin
@@ -214,9 +238,12 @@ module hinread_model #(
         for (int w = 0; w < WORDS; w++) memory[w] = '0;
         foreach (rbl[c]) rbl[c] = vdd;
         foreach (pair[c]) pair[c] = 0.0;
-        ref_unknown = ^{REF, SLEEP} === 1'bx;
-        vref_target = ref_unknown ? tap[3] : tap[REF];
+        ref_unknown = ^{REF, SLEEP, RET} === 1'bx;
+        requested = SLEEP === 1'b1 || RET === 1'b1;
+        asleep = requested;
+        vref_target = asleep ? vdd : ref_unknown ? tap[3] : tap[REF];
         vref_start = vref_target;
+        vref_tau = tau_ref;
         vref = vref_target;
         ref_changed = 0;
         Q = '0;
@@ -224,39 +251,69 @@ module hinread_model #(
     end
 
     // Reference
-    // An unknown REF or SLEEP makes every later read unknown until the reference is set again
-    always @(REF or SLEEP) if (loaded) begin
-        ref_unknown = ^{REF, SLEEP} === 1'bx;
+    // The macro lets its ladder sleep only once the one-shot is idle, so a running access keeps its
+    // reference. An unknown REF, SLEEP or RET makes every later read unknown until all are set again.
+    always @(REF or SLEEP or RET or busy) if (loaded) begin
+        logic sleeping;
+        ref_unknown = ^{REF, SLEEP, RET} === 1'bx;
+        sleeping = (SLEEP !== 1'b0 || RET !== 1'b0) && !busy;
         vref_start = reference_now();
-        if (!ref_unknown) vref_target = SLEEP ? 0.0 : tap[REF];
         ref_changed = $realtime;
+        if (sleeping) begin
+            vref_target = vdd;
+            vref_tau = tau_sleep;
+        end else if (!ref_unknown) begin
+            vref_tau = asleep ? tau_wake : (vref_target != tap[REF] ? tau_ref : vref_tau);
+            vref_target = tap[REF];
+        end
+        asleep = sleeping;
+    end
+
+    // Wake time runs from the later fall of SLEEP and RET; an unknown level counts as high
+    always @(SLEEP or RET) if (loaded) begin
+        logic now_requested;
+        now_requested = SLEEP !== 1'b0 || RET !== 1'b0;
+        if (requested && !now_requested) woken = $realtime;
+        requested = now_requested;
     end
 
     // Access
-    always @(posedge CLK) if (loaded && EN === 1'b1 && !SLEEP) begin
+    always @(posedge CLK) if (loaded && EN === 1'b1) begin
         logic write;
         logic [3:0] address;
         logic [BITS-1:0] data;
-        real start, reference;
+        real reference;
+        string reason;
         write = WE;
         address = A;
         data = D;
-        start = $realtime * 1.0e-12;
-        if (write) begin
-            #(at(t_write)) memory[address] = data;
+        reason = refusal();
+        if (reason != "") begin
+            $display("hinread_model: warning: %0s of word %0d at %.3f ns refused (%0s), Q is unknown",
+                     write ? "write" : "read", address, $realtime / 1.0e3, reason);
+            Q <= 'x;
+            // The macro gates requests only while SLEEP or RET is high, so a write in the wake is carried
+            // out, possibly on an array supply that has not recovered. We take the word as lost.
+            if (write && SLEEP === 1'b0 && RET === 1'b0) #(at(t_write)) memory[address] = 'x;
         end else begin
-            // bitlines from PRE_B to LAT, for waveforms
-            #(at(t_pre));
-            for (real t = t_pre; t < t_lat; t += STEP_PS * 1.0e-12) begin
-                foreach (rbl[c]) rbl[c] = bitline(c, memory[address][c], t);
-                #(STEP_PS);
+            busy = 1'b1;
+            if (write) begin
+                #(at(t_write)) memory[address] = data;
+            end else begin
+                // bitlines from PRE_B to LAT, for waveforms
+                #(at(t_pre));
+                for (real t = t_pre; t < t_lat; t += STEP_PS * 1.0e-12) begin
+                    foreach (rbl[c]) rbl[c] = bitline(c, memory[address][c], t);
+                    #(STEP_PS);
+                end
+                reference = reference_now() - droop;
+                vref = reference;
+                foreach (pair[c]) pair[c] = integrate(c, memory[address][c], reference);
+                #(at(t_q));
+                foreach (pair[c]) Q[c] <= ref_unknown ? 1'bx : pair[c] > 0.0;
+                foreach (rbl[c]) rbl[c] = vdd;
             end
-            reference = reference_now() - droop;
-            vref = reference;
-            foreach (pair[c]) pair[c] = integrate(c, memory[address][c], reference);
-            #(at(t_q));
-            foreach (pair[c]) Q[c] <= ref_unknown ? 1'bx : pair[c] > 0.0;
-            foreach (rbl[c]) rbl[c] = vdd;
+            busy = 1'b0;
         end
     end
 

@@ -11,7 +11,7 @@ module hinread_model_read_tb;
     logic [15:0] d = '0, q;
     realtime rise, changed;
 
-    hinread_model model (.CLK(clk), .EN(en), .WE(we), .A(a), .D(d), .Q(q), .REF(3'd3), .SLEEP(1'b0));
+    hinread_model model (.CLK(clk), .EN(en), .WE(we), .A(a), .D(d), .Q(q), .REF(3'd3), .SLEEP(1'b0), .RET(1'b0));
 
     always #(PERIOD / 2) clk = ~clk;
     always @(posedge clk) rise = $realtime;

@@ -14,7 +14,9 @@ module hinread_model_window_tb;
         .m_en(m_en), .m_we(m_we), .m_a(m_a), .m_d(m_d), .m_ref(m_ref), .m_q(m_q),
         .col(4'd0), .lo(lo), .hi(hi), .none(none), .gap(gap)
     );
-    hinread_model model (.CLK(clk), .EN(m_en), .WE(m_we), .A(m_a), .D(m_d), .Q(m_q), .REF(m_ref), .SLEEP(1'b0));
+    hinread_model model (
+        .CLK(clk), .EN(m_en), .WE(m_we), .A(m_a), .D(m_d), .Q(m_q), .REF(m_ref), .SLEEP(1'b0), .RET(1'b0)
+    );
 
     always #10 clk = ~clk;
 

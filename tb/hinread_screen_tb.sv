@@ -42,7 +42,7 @@ module hinread_screen_case
     );
 
     hinread_model model (
-        .CLK(clk), .EN(m_en), .WE(m_we), .A(m_a), .D(m_d), .Q(m_q), .REF(m_ref), .SLEEP(1'b0)
+        .CLK(clk), .EN(m_en), .WE(m_we), .A(m_a), .D(m_d), .Q(m_q), .REF(m_ref), .SLEEP(1'b0), .RET(1'b0)
     );
 
     int failures = 0;

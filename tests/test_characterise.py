@@ -87,36 +87,87 @@ def test_read_figures_refuse_a_missing_edge():
         characterise.read_figures(signals, timing, reads, 3)
 
 
-def ladder_waveforms(tau, stop=characterise.LADDER_STOP):
+def ladder_waveforms(tau, stop=characterise.LADDER_STOP, tau_sleep=380e-9, tau_wake=None):
+    """VREF as the transistor ladder gives it: code 0, code 7, and up toward VDD in SLEEP."""
+    tau_wake = tau if tau_wake is None else tau_wake
     time = numpy.arange(0, stop, 5e-9)
     taps = [VDD * (1 - (k + 1) / 45) for k in range(8)]
     reference = numpy.full_like(time, taps[0])
     after = time >= characterise.LADDER_STEP
     reference[after] = taps[7] + (taps[0] - taps[7]) * numpy.exp(-(time[after] - characterise.LADDER_STEP) / tau)
     asleep = (time >= characterise.LADDER_SLEEP) & (time < characterise.LADDER_WAKE)
-    reference[asleep] = 0.0
+    start = taps[7] + (taps[0] - taps[7]) * numpy.exp(-(characterise.LADDER_SLEEP - characterise.LADDER_STEP) / tau)
+    reference[asleep] = VDD + (start - VDD) * numpy.exp(-(time[asleep] - characterise.LADDER_SLEEP) / tau_sleep)
+    risen = VDD + (start - VDD) * numpy.exp(-(characterise.LADDER_WAKE - characterise.LADDER_SLEEP) / tau_sleep)
     awake = time >= characterise.LADDER_WAKE
-    reference[awake] = taps[7] * (1 - numpy.exp(-(time[awake] - characterise.LADDER_WAKE) / tau))
+    reference[awake] = taps[7] + (risen - taps[7]) * numpy.exp(-(time[awake] - characterise.LADDER_WAKE) / tau_wake)
     signals = {"time": time, "v(vref)": reference}
     signals.update({f"v(xladder.string{k + 1})": numpy.full_like(time, taps[k]) for k in range(8)})
-    return signals, taps
+    return signals, taps, risen
 
 
 def test_ladder_figures_recover_time_constant_and_settling():
     tau = 300e-9
-    signals, taps = ladder_waveforms(tau)
+    signals, taps, risen = ladder_waveforms(tau)
     found, time_constant, settle = characterise.ladder_figures(signals, VDD)
     assert found["tap3"] == pytest.approx(taps[3])
     assert time_constant == pytest.approx(tau, rel=0.03)
     band = VDD / 45 / 4
     assert settle["settle_code_ns"] == pytest.approx(tau * math.log((taps[0] - taps[7]) / band) * 1e9, rel=0.03)
-    assert settle["settle_sleep_ns"] == pytest.approx(tau * math.log(taps[7] / band) * 1e9, rel=0.03)
+    assert settle["settle_sleep_ns"] == pytest.approx(tau * math.log((risen - taps[7]) / band) * 1e9, rel=0.03)
 
 
 def test_ladder_figures_refuse_a_reference_that_never_settles():
-    signals, _ = ladder_waveforms(5e-6)
+    signals, _, _ = ladder_waveforms(5e-6)
     with pytest.raises(MeasureError):
         characterise.ladder_figures(signals, VDD)
+
+
+def test_sleep_figures_recover_both_time_constants():
+    signals, _, _ = ladder_waveforms(300e-9, tau_sleep=380e-9, tau_wake=320e-9)
+    found = characterise.sleep_figures(signals, VDD)
+    assert found["tau_sleep"] == pytest.approx(380e-9, rel=0.02)
+    assert found["tau_wake"] == pytest.approx(320e-9, rel=0.02)
+
+
+def test_sleep_figures_refuse_a_reference_that_falls_in_sleep():
+    # VREF taken to 0 V in SLEEP, which the ladder, with its enable at the bottom of the string, cannot do
+    signals, taps, _ = ladder_waveforms(300e-9)
+    time, reference = signals["time"], signals["v(vref)"].copy()
+    asleep = (time >= characterise.LADDER_SLEEP) & (time < characterise.LADDER_WAKE)
+    reference[asleep] = 0.0
+    awake = time >= characterise.LADDER_WAKE
+    reference[awake] = taps[7] * (1 - numpy.exp(-(time[awake] - characterise.LADDER_WAKE) / 300e-9))
+    signals["v(vref)"] = reference
+    with pytest.raises(MeasureError, match="does not rise toward VDD"):
+        characterise.sleep_figures(signals, VDD)
+
+
+def model_trace(taps, risen, tau_wake, grid=10e-9, span=2.5e-6):
+    return [(after, taps[7] + (risen - taps[7]) * math.exp(-after / tau_wake))
+            for after in numpy.arange(0, span + grid / 2, grid)]
+
+
+def test_wake_errors_of_a_matching_model_are_small():
+    signals, taps, risen = ladder_waveforms(300e-9, tau_wake=320e-9)
+    errors = characterise.wake_errors(signals, model_trace(taps, risen, 320e-9))
+    assert [after for after, _ in errors] == list(characterise.WAKE_CHECKS)
+    assert max(abs(error) for _, error in errors) < 0.2e-3
+
+
+def test_wake_errors_show_a_model_that_starts_from_zero():
+    signals, taps, risen = ladder_waveforms(300e-9, tau_wake=320e-9)
+    trace = [(after, taps[7] * (1 - math.exp(-after / 320e-9))) for after, _ in model_trace(taps, risen, 320e-9)]
+    errors = dict(characterise.wake_errors(signals, trace))
+    assert errors[0.0] == pytest.approx(-risen, abs=1e-3)
+    assert abs(errors[200e-9]) > 0.1
+
+
+def test_wake_errors_refuse_a_short_model_trace():
+    signals, taps, risen = ladder_waveforms(300e-9)
+    short = [point for point in model_trace(taps, risen, 300e-9) if point[0] < 1e-6]
+    with pytest.raises(characterise.CharacteriseError, match="not the checked"):
+        characterise.wake_errors(signals, short)
 
 
 def test_parameter_file_needs_every_figure(tmp_path):
