@@ -39,25 +39,24 @@ def model_access(folder, params):
 
 
 def model_wake(folder, params):
-    """The model's VREF after SLEEP falls, through the ladder run's stimulus: (s after the fall, V) pairs."""
-    times = {"step_ns": characterise.LADDER_STEP, "sleep_ns": characterise.LADDER_SLEEP,
-             "wake_ns": characterise.LADDER_WAKE}
+    """The model's VREF after SLEEP falls, through the SLEEP run's stimulus: {code: [(s after the fall, V)]}."""
+    times = {"slot_ns": characterise.SLEEP_SLOT, "rise_ns": characterise.SLEEP_RISE,
+             "fall_ns": characterise.SLEEP_FALL}
     output = icarus(folder, "hinread_model_wake_tb", ["model/wake_tb.sv", "model/hinread_model.sv"], params,
                     [f"+{name}={round(value * 1e9)}" for name, value in times.items()])
     return parse_wake(output)
 
 
 def parse_wake(output):
-    lines = re.findall(r"^wake .*$", output, re.MULTILINE)
-    trace = []
-    for line in lines:
-        found = re.fullmatch(r"wake after_ns=(\d+) vref_v=(\S+)", line)
+    traces = {}
+    for line in re.findall(r"^wake .*$", output, re.MULTILINE):
+        found = re.fullmatch(r"wake code=(\d) after_ns=(\d+) vref_v=(\S+)", line)
         if not found:
             raise characterise.CharacteriseError(f"unreadable line from the model: {line}")
-        trace.append((int(found.group(1)) * 1e-9, float(found.group(2))))
-    if not trace:
+        traces.setdefault(int(found.group(1)), []).append((int(found.group(2)) * 1e-9, float(found.group(3))))
+    if not traces:
         raise characterise.CharacteriseError("the model printed no VREF after SLEEP fell")
-    return trace
+    return traces
 
 
 def transistor_access(env):
@@ -83,15 +82,18 @@ def main():
         params = env.folder / "model.params"
         characterise.write_params(params, figures, characterise.params_title())
         model = model_access(env.folder, params)
-        wake = characterise.wake_errors(read_raw(env.folder / "ladder.raw"), model_wake(env.folder, params))
+        wake = characterise.wake_errors(read_raw(env.folder / "sleep.raw"), model_wake(env.folder, params))
         transistor = transistor_access(env) * 1e9
     except (characterise.CharacteriseError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    print(f"tau_sleep {figures['tau_sleep'] * 1e9:.1f} ns, tau_wake {figures['tau_wake'] * 1e9:.1f} ns")
-    for after, error in wake:
-        print(f"wake_error_mv = {abs(error) * 1e3:.3f}")
-        print(f"  {after * 1e9:.0f} ns after SLEEP falls at code 7: model less transistors {error * 1e3:+.3f} mV")
+    for code in characterise.CODES:
+        errors = [error for checked, _, error in wake if checked == code]
+        print(f"wake_error_mv = {max(abs(error) for error in errors) * 1e3:.3f}")
+        print(f"  code {code}: tau_sleep {figures[f'tau_sleep{code}'] * 1e9:.1f} ns, tau_wake "
+              f"{figures[f'tau_wake{code}'] * 1e9:.1f} ns, model less transistors at "
+              + ", ".join(f"{after * 1e9:.0f}" for after in characterise.WAKE_CHECKS)
+              + " ns after SLEEP falls: " + ", ".join(f"{error * 1e3:+.2f}" for error in errors) + " mV")
     print(f"access_model_ns = {model:.4f}")
     print(f"access_transistor_ns = {transistor:.4f}")
     print(f"error_pct = {abs(model - transistor) / transistor * 100:.3f}")

@@ -237,8 +237,6 @@ LADDER_STEP = 1e-6      # REF from code 0 to 7
 LADDER_SLEEP = 6e-6     # SLEEP rises
 LADDER_WAKE = 8e-6      # SLEEP falls
 LADDER_STOP = 14e-6
-# Times after SLEEP falls at which the model's VREF is held against the transistors'
-WAKE_CHECKS = (0.0, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
 
 
 def ladder_deck(env, raw="ladder.raw"):
@@ -295,46 +293,100 @@ def ladder_figures(signals, vdd):
     return taps, reached - LADDER_STEP, settle
 
 
+# Ladder through SLEEP at every code
+
+CODES = range(8)
+SLEEP_SLOT = 6e-6       # one code: REF set at the start of the slot
+SLEEP_RISE = 1.5e-6     # SLEEP rises, within the slot
+SLEEP_FALL = 3.5e-6     # SLEEP falls, within the slot
+# Times after SLEEP falls at which the model's VREF is held against the transistors'
+WAKE_CHECKS = (0.0, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)
+
+
+def sleep_deck(env, raw="sleep.raw"):
+    """Ladder and bias with the 16 pairs' gates on VREF, a SLEEP pulse at each code in turn."""
+    saved = "v(vref)"
+    edge = 100e-12
+    bits = {bit: [(0, 0)] for bit in range(3)}
+    sleep = [(0, 0)]
+    for code in CODES:
+        start = code * SLEEP_SLOT
+        for bit in range(3):
+            level = env.vdd * ((code >> bit) & 1)
+            if level != bits[bit][-1][1]:
+                bits[bit] += [(start, bits[bit][-1][1]), (start + edge, level)]
+        sleep += [(start + SLEEP_RISE, 0), (start + SLEEP_RISE + edge, env.vdd), (start + SLEEP_FALL, env.vdd),
+                  (start + SLEEP_FALL + edge, 0)]
+    lines = ["hinread ladder through SLEEP at every code", f".include {env.header}", f".include {env.netlist}",
+             ".option num_threads=1 klu", "",
+             "v_dd vdd 0 {vdd}", "v_pre pre_b 0 0",
+             f"v_sleep s_sleep 0 {pwl(sleep)}", "r_sleep s_sleep sleep 500",
+             *(f"v_ref{bit} s_ref{bit} 0 {pwl(bits[bit])}\nr_ref{bit} s_ref{bit} ref{bit} 500" for bit in range(3)),
+             "xladder ref0 ref1 ref2 sleep pre_b vref vdd 0 hinread_ladder",
+             "xbias sleep vbn vbc vdd 0 hinread_bias",
+             "* the 16 pairs' gates on VREF, tails off",
+             *(f"xsa{bit} vdd vref 0 vdd 0 vbn vbc outp{bit} outn{bit} vdd 0 hinread_senseamp" for bit in range(16)),
+             "cw_vref vref 0 15f", "",
+             f".tran 20n {len(CODES) * SLEEP_SLOT:g}", ".control", f"save {saved}", "run", "set filetype=binary",
+             f"write {raw} {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def sleep_figures(signals, vdd):
-    """Time constants of VREF at code 7 rising toward VDD in SLEEP, and returning to its tap after SLEEP falls.
+    """Time constants of VREF rising toward VDD once SLEEP rises, and returning to its tap once SLEEP
+    falls, at every code.
 
     The ladder's enable is at the bottom of the string, so in SLEEP no current flows and the string,
-    and VREF with it, floats up to VDD.
+    and VREF with it, floats up to VDD. The tap is VREF at the end of the slot: the string's own
+    nodes ring by several mV from one time point to the next in this run, while VREF does not.
     """
     time = vector(signals, "time")
     reference = vector(signals, "vref")
-    tap = sample(time, vector(signals, "xladder.string8"), LADDER_SLEEP * 0.99)
-    start = sample(time, reference, LADDER_SLEEP * 0.999)
-    risen = sample(time, reference, LADDER_WAKE)
-    if abs(start - tap) > vdd / 45 / 4:
-        raise MeasureError(f"VREF is {abs(start - tap) * 1e3:.1f} mV off its tap when SLEEP rises")
-    if risen - start < (vdd - start) / 2:
-        raise MeasureError(f"VREF does not rise toward VDD in SLEEP ({start:.4f} V to {risen:.4f} V)")
-    rise = crossing(time, reference, vdd + (start - vdd) / numpy.e, LADDER_SLEEP, LADDER_WAKE, True)
-    fall = crossing(time, reference, tap + (risen - tap) / numpy.e, LADDER_WAKE, LADDER_STOP, False)
-    if rise is None or fall is None:
-        raise MeasureError("VREF did not come within 1/e of VDD in SLEEP or of its tap after SLEEP fell")
-    return {"tau_sleep": rise - LADDER_SLEEP, "tau_wake": fall - LADDER_WAKE}
+    figures = {}
+    for code in CODES:
+        rises, falls = code * SLEEP_SLOT + SLEEP_RISE, code * SLEEP_SLOT + SLEEP_FALL
+        start = sample(time, reference, rises - 10e-9)
+        risen = sample(time, reference, falls)
+        tap = sample(time, reference, (code + 1) * SLEEP_SLOT - 10e-9)
+        if abs(start - tap) > vdd / 45 / 4:
+            raise MeasureError(f"code {code}: VREF does not return to its level before SLEEP, {start:.4f} V before "
+                               f"and {tap:.4f} V after")
+        if risen - start < (vdd - start) / 2:
+            raise MeasureError(f"code {code}: VREF does not rise toward VDD in SLEEP ({start:.4f} V to {risen:.4f} V)")
+        rise = crossing(time, reference, vdd + (start - vdd) / numpy.e, rises, falls, True)
+        fall = crossing(time, reference, tap + (risen - tap) / numpy.e, falls, (code + 1) * SLEEP_SLOT, False)
+        if rise is None or fall is None:
+            raise MeasureError(f"code {code}: VREF did not come within 1/e of VDD in SLEEP or of its tap after "
+                               "SLEEP fell")
+        figures[f"tau_sleep{code}"] = rise - rises
+        figures[f"tau_wake{code}"] = fall - falls
+    return figures
 
 
-def wake_errors(signals, trace):
-    """Model VREF less transistor VREF at each of WAKE_CHECKS, in V.
+def wake_errors(signals, traces):
+    """Model VREF less transistor VREF at each code and each of WAKE_CHECKS: (code, s after the fall, V).
 
-    trace holds the model's (time after SLEEP falls, VREF) pairs in s and V, on an even grid.
+    traces holds, for each code, the model's (time after SLEEP falls, VREF) pairs in s and V.
     """
-    if len(trace) < 2:
-        raise CharacteriseError("the model printed no VREF after SLEEP fell")
-    times = numpy.array([point[0] for point in trace])
-    levels = numpy.array([point[1] for point in trace])
-    if numpy.any(numpy.diff(times) <= 0) or times[0] > WAKE_CHECKS[0] or times[-1] < WAKE_CHECKS[-1]:
-        raise CharacteriseError(f"the model's VREF covers {times[0] * 1e9:.0f} to {times[-1] * 1e9:.0f} ns after "
-                                f"SLEEP fell, not the checked {WAKE_CHECKS[0] * 1e9:.0f} to {WAKE_CHECKS[-1] * 1e9:.0f} ns")
     time = vector(signals, "time")
     reference = vector(signals, "vref")
-    if time[-1] < LADDER_WAKE + WAKE_CHECKS[-1]:
-        raise MeasureError("the ladder run ends before the last checked time after SLEEP falls")
-    return [(after, float(numpy.interp(after, times, levels)) - sample(time, reference, LADDER_WAKE + after))
-            for after in WAKE_CHECKS]
+    if time[-1] < (len(CODES) - 1) * SLEEP_SLOT + SLEEP_FALL + WAKE_CHECKS[-1]:
+        raise MeasureError("the SLEEP run ends before the last checked time")
+    errors = []
+    for code in CODES:
+        trace = traces.get(code, [])
+        if len(trace) < 2:
+            raise CharacteriseError(f"the model printed no VREF after SLEEP fell at code {code}")
+        times = numpy.array([point[0] for point in trace])
+        levels = numpy.array([point[1] for point in trace])
+        if numpy.any(numpy.diff(times) <= 0) or times[0] > WAKE_CHECKS[0] or times[-1] < WAKE_CHECKS[-1]:
+            raise CharacteriseError(f"code {code}: the model's VREF covers {times[0] * 1e9:.0f} to "
+                                    f"{times[-1] * 1e9:.0f} ns after SLEEP fell, not the checked "
+                                    f"{WAKE_CHECKS[0] * 1e9:.0f} to {WAKE_CHECKS[-1] * 1e9:.0f} ns")
+        falls = code * SLEEP_SLOT + SLEEP_FALL
+        errors += [(code, after, float(numpy.interp(after, times, levels)) - sample(time, reference, falls + after))
+                   for after in WAKE_CHECKS]
+    return errors
 
 
 # Sense amplifier and output latch with a driven bitline
@@ -428,8 +480,8 @@ def gm_deck(env, tap, step=0.005, raw="gm.log"):
 # Parameter file
 
 ORDER = ["vdd", "t_pre", "t_rwl", "t_eq", "t_lat", "t_q", "t_write", "read_slope", "read_kick", "leak_slope",
-         "leak_kick", *(f"tap{k}" for k in range(8)), "droop", "tau_ref", "tau_sleep", "tau_wake", "gm", "c_out",
-         "trip"]
+         "leak_kick", *(f"tap{k}" for k in CODES), "droop", "tau_ref", *(f"tau_sleep{k}" for k in CODES),
+         *(f"tau_wake{k}" for k in CODES), "gm", "c_out", "trip"]
 
 
 def write_params(path, figures, title):
@@ -518,11 +570,11 @@ def characterise(env, stress=False, base=None):
         return figures
     figures = {"vdd": env.vdd}
     run(env, "ladder", ladder_deck(env))
-    ladder = read_raw(env.folder / "ladder.raw")
-    taps, tau, _ = ladder_figures(ladder, env.vdd)
+    taps, tau, _ = ladder_figures(read_raw(env.folder / "ladder.raw"), env.vdd)
     figures.update(taps)
     figures["tau_ref"] = tau
-    figures.update(sleep_figures(ladder, env.vdd))
+    run(env, "sleep", sleep_deck(env))
+    figures.update(sleep_figures(read_raw(env.folder / "sleep.raw"), env.vdd))
     figures.update({name: value for name, value in edges.items() if name != "t_tail"})
 
     tap = taps["tap3"]

@@ -36,7 +36,9 @@ module hinread_model #(
     real leak_slope [BITS];
     real leak_kick [BITS];
     real tap [8];
-    real droop, tau_ref, tau_sleep, tau_wake;
+    real droop, tau_ref;
+    real tau_sleep [8];
+    real tau_wake [8];
     real gm, c_out, trip;
 
     // State
@@ -68,7 +70,7 @@ module hinread_model #(
         return 8'd0;
     endfunction
 
-    localparam int FIGURES = 26;
+    localparam int FIGURES = 40;
     function automatic logic [8*64:1] figure_name(input int index);
         case (index)
             0: return "vdd";
@@ -95,8 +97,22 @@ module hinread_model #(
             21: return "gm";
             22: return "c_out";
             23: return "trip";
-            24: return "tau_sleep";
-            default: return "tau_wake";
+            24: return "tau_sleep0";
+            25: return "tau_sleep1";
+            26: return "tau_sleep2";
+            27: return "tau_sleep3";
+            28: return "tau_sleep4";
+            29: return "tau_sleep5";
+            30: return "tau_sleep6";
+            31: return "tau_sleep7";
+            32: return "tau_wake0";
+            33: return "tau_wake1";
+            34: return "tau_wake2";
+            35: return "tau_wake3";
+            36: return "tau_wake4";
+            37: return "tau_wake5";
+            38: return "tau_wake6";
+            default: return "tau_wake7";
         endcase
     endfunction
 
@@ -177,10 +193,13 @@ module hinread_model #(
         gm = values[21];
         c_out = values[22];
         trip = values[23];
-        tau_sleep = values[24];
-        tau_wake = values[25];
-        if (vdd <= 0.0 || c_out <= 0.0 || gm <= 0.0 || tau_ref <= 0.0 || tau_sleep <= 0.0 || tau_wake <= 0.0
-            || t_lat <= t_eq || t_eq <= t_rwl)
+        for (int k = 0; k < 8; k++) begin
+            tau_sleep[k] = values[24 + k];
+            tau_wake[k] = values[32 + k];
+            if (tau_sleep[k] <= 0.0 || tau_wake[k] <= 0.0)
+                fail($sformatf("%s: figures out of order or not positive", path));
+        end
+        if (vdd <= 0.0 || c_out <= 0.0 || gm <= 0.0 || tau_ref <= 0.0 || t_lat <= t_eq || t_eq <= t_rwl)
             fail($sformatf("%s: figures out of order or not positive", path));
     endfunction
 
@@ -261,9 +280,9 @@ module hinread_model #(
         ref_changed = $realtime;
         if (sleeping) begin
             vref_target = vdd;
-            vref_tau = tau_sleep;
+            vref_tau = ref_unknown ? tau_sleep[7] : tau_sleep[REF];
         end else if (!ref_unknown) begin
-            vref_tau = asleep ? tau_wake : (vref_target != tap[REF] ? tau_ref : vref_tau);
+            vref_tau = asleep ? tau_wake[REF] : (vref_target != tap[REF] ? tau_ref : vref_tau);
             vref_target = tap[REF];
         end
         asleep = sleeping;

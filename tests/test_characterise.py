@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy
@@ -87,9 +88,8 @@ def test_read_figures_refuse_a_missing_edge():
         characterise.read_figures(signals, timing, reads, 3)
 
 
-def ladder_waveforms(tau, stop=characterise.LADDER_STOP, tau_sleep=380e-9, tau_wake=None):
+def ladder_waveforms(tau, stop=characterise.LADDER_STOP, tau_sleep=380e-9):
     """VREF as the transistor ladder gives it: code 0, code 7, and up toward VDD in SLEEP."""
-    tau_wake = tau if tau_wake is None else tau_wake
     time = numpy.arange(0, stop, 5e-9)
     taps = [VDD * (1 - (k + 1) / 45) for k in range(8)]
     reference = numpy.full_like(time, taps[0])
@@ -100,7 +100,7 @@ def ladder_waveforms(tau, stop=characterise.LADDER_STOP, tau_sleep=380e-9, tau_w
     reference[asleep] = VDD + (start - VDD) * numpy.exp(-(time[asleep] - characterise.LADDER_SLEEP) / tau_sleep)
     risen = VDD + (start - VDD) * numpy.exp(-(characterise.LADDER_WAKE - characterise.LADDER_SLEEP) / tau_sleep)
     awake = time >= characterise.LADDER_WAKE
-    reference[awake] = taps[7] + (risen - taps[7]) * numpy.exp(-(time[awake] - characterise.LADDER_WAKE) / tau_wake)
+    reference[awake] = taps[7] + (risen - taps[7]) * numpy.exp(-(time[awake] - characterise.LADDER_WAKE) / tau)
     signals = {"time": time, "v(vref)": reference}
     signals.update({f"v(xladder.string{k + 1})": numpy.full_like(time, taps[k]) for k in range(8)})
     return signals, taps, risen
@@ -123,51 +123,80 @@ def test_ladder_figures_refuse_a_reference_that_never_settles():
         characterise.ladder_figures(signals, VDD)
 
 
+# The SLEEP run: a SLEEP pulse at each code in turn
+
+TAPS = [VDD * (1 - (k + 1) / 45) for k in characterise.CODES]
+TAU_SLEEP = [80e-9 + 43e-9 * k for k in characterise.CODES]
+TAU_WAKE = [80e-9 + 33e-9 * k for k in characterise.CODES]
+
+
+def sleep_levels(code, after_fall):
+    """VREF of the known SLEEP run, a time after SLEEP falls at a code (negative: before)."""
+    span = characterise.SLEEP_FALL - characterise.SLEEP_RISE
+    risen = VDD + (TAPS[code] - VDD) * math.exp(-span / TAU_SLEEP[code])
+    if after_fall < -span:
+        return TAPS[code]
+    if after_fall < 0:
+        return VDD + (TAPS[code] - VDD) * math.exp(-(after_fall + span) / TAU_SLEEP[code])
+    return TAPS[code] + (risen - TAPS[code]) * math.exp(-after_fall / TAU_WAKE[code])
+
+
+def sleep_waveforms(falls_to_zero=False):
+    """The SLEEP run's VREF; with falls_to_zero, taken to 0 V in SLEEP as the old model did."""
+    time = numpy.arange(0, len(characterise.CODES) * characterise.SLEEP_SLOT, 2e-9)
+    reference = numpy.empty_like(time)
+    for index, now in enumerate(time):
+        code = int(now // characterise.SLEEP_SLOT)
+        after = now - code * characterise.SLEEP_SLOT - characterise.SLEEP_FALL
+        reference[index] = sleep_levels(code, after)
+        if falls_to_zero and -(characterise.SLEEP_FALL - characterise.SLEEP_RISE) <= after:
+            reference[index] = 0.0 if after < 0 else TAPS[code] * (1 - math.exp(-after / TAU_WAKE[code]))
+    return {"time": time, "v(vref)": reference}
+
+
+def model_traces(levels=sleep_levels, grid=10e-9, span=2.4e-6):
+    return {code: [(after, levels(code, after)) for after in numpy.arange(0, span + grid / 2, grid)]
+            for code in characterise.CODES}
+
+
 def test_sleep_figures_recover_both_time_constants():
-    signals, _, _ = ladder_waveforms(300e-9, tau_sleep=380e-9, tau_wake=320e-9)
-    found = characterise.sleep_figures(signals, VDD)
-    assert found["tau_sleep"] == pytest.approx(380e-9, rel=0.02)
-    assert found["tau_wake"] == pytest.approx(320e-9, rel=0.02)
+    found = characterise.sleep_figures(sleep_waveforms(), VDD)
+    for code in characterise.CODES:
+        assert found[f"tau_sleep{code}"] == pytest.approx(TAU_SLEEP[code], rel=0.02)
+        assert found[f"tau_wake{code}"] == pytest.approx(TAU_WAKE[code], rel=0.02)
 
 
 def test_sleep_figures_refuse_a_reference_that_falls_in_sleep():
     # VREF taken to 0 V in SLEEP, which the ladder, with its enable at the bottom of the string, cannot do
-    signals, taps, _ = ladder_waveforms(300e-9)
-    time, reference = signals["time"], signals["v(vref)"].copy()
-    asleep = (time >= characterise.LADDER_SLEEP) & (time < characterise.LADDER_WAKE)
-    reference[asleep] = 0.0
-    awake = time >= characterise.LADDER_WAKE
-    reference[awake] = taps[7] * (1 - numpy.exp(-(time[awake] - characterise.LADDER_WAKE) / 300e-9))
-    signals["v(vref)"] = reference
     with pytest.raises(MeasureError, match="does not rise toward VDD"):
-        characterise.sleep_figures(signals, VDD)
-
-
-def model_trace(taps, risen, tau_wake, grid=10e-9, span=2.5e-6):
-    return [(after, taps[7] + (risen - taps[7]) * math.exp(-after / tau_wake))
-            for after in numpy.arange(0, span + grid / 2, grid)]
+        characterise.sleep_figures(sleep_waveforms(falls_to_zero=True), VDD)
 
 
 def test_wake_errors_of_a_matching_model_are_small():
-    signals, taps, risen = ladder_waveforms(300e-9, tau_wake=320e-9)
-    errors = characterise.wake_errors(signals, model_trace(taps, risen, 320e-9))
-    assert [after for after, _ in errors] == list(characterise.WAKE_CHECKS)
-    assert max(abs(error) for _, error in errors) < 0.2e-3
+    errors = characterise.wake_errors(sleep_waveforms(), model_traces())
+    assert [(code, after) for code, after, _ in errors] == [(code, after) for code in characterise.CODES
+                                                              for after in characterise.WAKE_CHECKS]
+    assert max(abs(error) for _, _, error in errors) < 0.1e-3
 
 
 def test_wake_errors_show_a_model_that_starts_from_zero():
-    signals, taps, risen = ladder_waveforms(300e-9, tau_wake=320e-9)
-    trace = [(after, taps[7] * (1 - math.exp(-after / 320e-9))) for after, _ in model_trace(taps, risen, 320e-9)]
-    errors = dict(characterise.wake_errors(signals, trace))
-    assert errors[0.0] == pytest.approx(-risen, abs=1e-3)
-    assert abs(errors[200e-9]) > 0.1
+    def from_zero(code, after):
+        return TAPS[code] * (1 - math.exp(-after / TAU_WAKE[code]))
+    errors = {(code, after): error for code, after, error in
+              characterise.wake_errors(sleep_waveforms(), model_traces(from_zero))}
+    assert errors[(3, 0.0)] == pytest.approx(-sleep_levels(3, 0.0), abs=1e-3)
+    assert abs(errors[(3, 200e-9)]) > 0.1
 
 
-def test_wake_errors_refuse_a_short_model_trace():
-    signals, taps, risen = ladder_waveforms(300e-9)
-    short = [point for point in model_trace(taps, risen, 300e-9) if point[0] < 1e-6]
-    with pytest.raises(characterise.CharacteriseError, match="not the checked"):
-        characterise.wake_errors(signals, short)
+def test_wake_errors_refuse_a_short_or_missing_model_trace():
+    traces = model_traces()
+    short = dict(traces)
+    short[5] = [point for point in traces[5] if point[0] < 1e-6]
+    with pytest.raises(characterise.CharacteriseError, match="code 5.*not the checked"):
+        characterise.wake_errors(sleep_waveforms(), short)
+    del traces[2]
+    with pytest.raises(characterise.CharacteriseError, match="code 2"):
+        characterise.wake_errors(sleep_waveforms(), traces)
 
 
 def test_parameter_file_needs_every_figure(tmp_path):
@@ -184,3 +213,26 @@ def test_outside_the_sign_off_command_it_stops(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(characterise.CharacteriseError, match="SIGNOFF_HEADER"):
         characterise.Environment.from_signoff()
+
+
+def test_sleep_deck_steps_the_code_and_pulses_sleep_in_each_slot(tmp_path):
+    env = characterise.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    sources = {}
+    for line in characterise.sleep_deck(env).splitlines():
+        found = re.match(r"v_(sleep|ref\d) \S+ 0 PWL\((.*)\)$", line)
+        if found:
+            values = [float(value) for value in found.group(2).split()]
+            sources[found.group(1)] = (values[0::2], values[1::2])
+    assert sorted(sources) == ["ref0", "ref1", "ref2", "sleep"]
+
+    def level(name, when):
+        return numpy.interp(when, *sources[name]) > VDD / 2
+
+    for code in characterise.CODES:
+        start = code * characterise.SLEEP_SLOT
+        for when in (start + 10e-9, start + characterise.SLEEP_SLOT - 10e-9):
+            assert sum(level(f"ref{bit}", when) << bit for bit in range(3)) == code
+        assert not level("sleep", start + characterise.SLEEP_RISE - 10e-9)
+        assert level("sleep", start + characterise.SLEEP_RISE + 10e-9)
+        assert level("sleep", start + characterise.SLEEP_FALL - 10e-9)
+        assert not level("sleep", start + characterise.SLEEP_FALL + 10e-9)

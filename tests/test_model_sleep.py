@@ -18,8 +18,10 @@ import model_bench  # noqa: E402
 
 PARAMS = "tests/cases/model_round.params"
 # figures of the round parameter file
-VDD, TAP0, TAP3, TAP7, DROOP = 1.8, 1.76, 1.64, 1.48, 0.008
-TAU_REF, TAU_SLEEP, TAU_WAKE = 1e-6, 4e-7, 3e-7
+VDD, TAP3, DROOP, TAU_REF = 1.8, 1.64, 0.008, 1e-6
+TAPS = [1.76, 1.72, 1.68, 1.64, 1.60, 1.56, 1.52, 1.48]
+TAU_SLEEP = [8e-8, 1.2e-7, 1.6e-7, 2e-7, 2.5e-7, 2.9e-7, 3.3e-7, 3.8e-7]
+TAU_WAKE = [8e-8, 1.2e-7, 1.4e-7, 1.8e-7, 2.2e-7, 2.5e-7, 2.7e-7, 3.1e-7]
 
 
 def need_icarus():
@@ -71,7 +73,7 @@ def test_read_200ns_after_rest_is_unknown_and_warned(sleep_image, pin):
     # VREF has risen to VDD in the 10 us rest and is on its way back to the tap, not up from 0 V
     asleep = float(re.search(r"^asleep vref_v=(\S+)$", output, re.MULTILINE).group(1))
     assert asleep == pytest.approx(VDD, abs=1e-4)
-    assert after["vref"] == pytest.approx(TAP3 + (VDD - TAP3) * math.exp(-200e-9 / TAU_WAKE), abs=1e-4)
+    assert after["vref"] == pytest.approx(TAP3 + (VDD - TAP3) * math.exp(-200e-9 / TAU_WAKE[3]), abs=1e-4)
 
 
 @pytest.mark.parametrize("pin", ["sleep", "ret"])
@@ -80,7 +82,7 @@ def test_read_2us_after_rest_is_right(sleep_image, pin):
     after = access(output, "after")
     assert after["q"] == "5555", output
     assert not warnings(output), output
-    assert after["vref"] == pytest.approx(TAP3 + (VDD - TAP3) * math.exp(-2e-6 / TAU_WAKE), abs=1e-5)
+    assert after["vref"] == pytest.approx(TAP3 + (VDD - TAP3) * math.exp(-2e-6 / TAU_WAKE[3]), abs=1e-5)
 
 
 def test_read_started_before_ret_rises_completes(sleep_image):
@@ -106,20 +108,26 @@ def test_unknown_case_stops(sleep_image):
     assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
 
 
-def test_model_vref_through_the_ladder_stimulus(tmp_path):
+def test_model_vref_through_the_sleep_stimulus(tmp_path):
     """The wake testbench of the model bench, on round figures, against the model's own equations."""
     need_icarus()
-    trace = model_bench.model_wake(tmp_path, ROOT / PARAMS)
-    assert trace[0][0] == 0.0
-    assert trace[-1][0] >= characterise.WAKE_CHECKS[-1]
-    start = TAP7 + (TAP0 - TAP7) * math.exp(-(characterise.LADDER_SLEEP - characterise.LADDER_STEP) / TAU_REF)
-    risen = VDD + (start - VDD) * math.exp(-(characterise.LADDER_WAKE - characterise.LADDER_SLEEP) / TAU_SLEEP)
-    for after, level in trace:
-        assert level == pytest.approx(TAP7 + (risen - TAP7) * math.exp(-after / TAU_WAKE), abs=2e-6)
+    traces = model_bench.model_wake(tmp_path, ROOT / PARAMS)
+    assert sorted(traces) == list(characterise.CODES)
+    for code, trace in traces.items():
+        assert trace[0][0] == 0.0
+        assert trace[-1][0] >= characterise.WAKE_CHECKS[-1]
+        # each slot starts from a settled tap, as the previous one ends well past its time constants
+        start = TAPS[code - 1] if code else TAPS[0]
+        start = TAPS[code] + (start - TAPS[code]) * math.exp(-characterise.SLEEP_RISE / TAU_REF)
+        span = characterise.SLEEP_FALL - characterise.SLEEP_RISE
+        risen = VDD + (start - VDD) * math.exp(-span / TAU_SLEEP[code])
+        for after, level in trace:
+            assert level == pytest.approx(TAPS[code] + (risen - TAPS[code]) * math.exp(-after / TAU_WAKE[code]),
+                                          abs=1e-5), (code, after)
 
 
 def test_wake_output_that_cannot_be_read_is_refused():
     with pytest.raises(characterise.CharacteriseError, match="unreadable"):
-        model_bench.parse_wake("wake after_ns=0 vref_v=1.79\nwake after_ns=10 vref=1.78\n")
+        model_bench.parse_wake("wake code=3 after_ns=0 vref_v=1.79\nwake code=3 after_ns=10 vref=1.78\n")
     with pytest.raises(characterise.CharacteriseError, match="no VREF"):
         model_bench.parse_wake("hinread_model: cannot open parameter file\n")
