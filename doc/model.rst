@@ -12,7 +12,7 @@ shallow for a stored 1 (the leakage of the idle read ports):
    RBL(t) = VDD - kick - slope * (t - t_rwl),   clamped to [0, VDD]
 
 VREF is the ladder tap of REF less the droop that the 16 pairs draw from it while sensing. After a
-change of REF or SLEEP it relaxes to the new tap with the reference's time constant. The pair
+change of REF it relaxes to the new tap with the reference's time constant tau_ref. The pair
 integrates RBL - VREF - trip onto its output from the fall of EQ to the rise of LAT:
 
 .. code-block:: text
@@ -22,6 +22,40 @@ integrates RBL - VREF - trip onto its output from the fall of EQ to the rise of 
 The latch passes the sign of V_pair to Q one LAT-to-Q delay after LAT. The read access of the model
 is therefore t_lat + t_q. A testbench can call ``decide(column, code, bit)``, the settled read of one
 bit, to get the pass mask it expects from the screen.
+
+SLEEP and retention
+-------------------
+
+The model has the macro's RET pin after SLEEP. The ladder's enable is at the bottom of the string,
+so in SLEEP no current flows in the string and VREF floats up to VDD. RET implies SLEEP for the
+reference. Once SLEEP or RET is high and no access is running, the model's VREF relaxes toward VDD,
+and once both are low again it relaxes back to the tap of REF:
+
+.. code-block:: text
+
+   in SLEEP or RET:  VREF(t) = VDD + (V0 - VDD) * exp(-t / tau_sleepK)
+   after both fall:  VREF(t) = tapK + (V1 - tapK) * exp(-t / tau_wakeK)
+
+Here K is the code on REF and V0 and V1 are the levels at the switch. Both time constants grow
+with the code, because a higher code puts more of the string between VREF and VDD (tau_sleep3 is
+206 ns and tau_sleep7 376 ns at tt, run mdl_model_tt). As in the macro, which switches its reference and
+header only once its one-shot is idle, an access already running when SLEEP or RET rises completes
+on the old reference. The data are kept in both modes. The model has no array supply, so it does
+not check the retention voltage.
+
+An access (EN high at a rising edge of CLK) while SLEEP or RET is high, or less than ``WAKE_NS``
+(2000 ns, the wait the datasheet gives) after the later of the two fell, is refused. The model
+prints a line with ``warning``, the time and the reason, and sets every Q bit to X. A write refused
+while SLEEP or RET is high leaves the memory as it was, because the macro gates new requests then.
+A write in the wake time is carried out by the macro, possibly on an array supply that has not
+recovered from retention, so the model marks that word X.
+
+For example, a read 200 ns after a 10 us SLEEP at code 3 would find VREF about 55 mV above its tap
+at tt, and the stored 1s would read wrong. The model refuses it. The Icarus cases in
+``model/sleep_tb.sv``, run by ``tests/test_model_sleep.py``, hold the model to these rules: that
+read and the same after RET give X and one warning, a read 2 us after SLEEP or RET falls is right,
+a read that starts 1 ns before RET rises completes right on the tap, and a write in retention is
+refused and leaves the word as it was.
 
 Parameters
 ----------
@@ -51,6 +85,9 @@ for its weak columns.
      - the same run, CLK to the written cell's storage node at half the supply
    * - tap0 to tap7, tau_ref
      - the ladder and bias with the 16 pairs' gates on VREF, at rest and after REF steps from 0 to 7
+   * - tau_sleep0 to tau_sleep7, tau_wake0 to tau_wake7
+     - the same ladder and bias, each code in turn with SLEEP high for 2 us, the time VREF takes to
+       come within 1/e of VDD after SLEEP rises and of its tap after SLEEP falls
    * - trip
      - the drawn column with its word lines low, the read's edges from sources, and RBL driven
        through 1 kohm on a ramp from VDD at PRE_B to a level near the tap at LAT; the level is
@@ -77,9 +114,18 @@ Benches
 The command bench ``model`` characterises the blocks at the corner, reads the checkerboard in words
 0 and 1 with the model in Icarus (``model/read_tb.sv``), and reads them with the transistors in the
 same fixture as the block read, Q with its 20 fF load. It prints both read accesses, CLK to Q within
-10 % of its final level on the reads whose Q changes, and error_pct. At tt (run mod_model1) the model
-gives 2.870 ns and the transistors 2.905 ns, an error of 1.2 % against the specification's 15 %. The
-bench takes about 4 minutes on one core.
+10 % of its final level on the reads whose Q changes, and error_pct. At tt (run mdl_model_tt) the
+model gives 2.860 ns and the transistors 2.885 ns, an error of 0.88 % against the specification's
+15 %.
+
+The same bench holds the model's VREF against the transistors through SLEEP. The SLEEP run of the
+characterisation (a 2 us pulse at each code in turn) is replayed on the model in Icarus
+(``model/wake_tb.sv``), and for each code the bench prints wake_error_mv, the largest difference
+between the two VREFs at 0, 100, 200, 500, 1000 and 2000 ns after SLEEP falls. We hold it to a
+quarter of a ladder step, 10 mV at 1.8 V, the band of the reference's settling rows. At tt (run
+mdl_model_tt) the largest was 2.02 mV, at code 0 200 ns after the fall, and at code 3 it was
+1.39 mV. A model that took VREF to 0 V in SLEEP would be off by the whole tap at the fall. The
+bench took 10 CPU minutes on one core in that run, 37 s of it the SLEEP run.
 
 The command bench ``reference`` runs the ladder alone at every corner and prints how long VREF takes
 to come within a quarter of a ladder step of its tap after REF steps from code 0 to 7, and after
