@@ -38,24 +38,25 @@ and once both are low again it relaxes back to the tap of REF:
 
 Here K is the code on REF and V0 and V1 are the levels at the switch. Both time constants grow
 with the code, because a higher code puts more of the string between VREF and VDD (tau_sleep3 is
-206 ns and tau_sleep7 376 ns at tt, run mdl_model_tt). As in the macro, which switches its reference and
-header only once its one-shot is idle, an access already running when SLEEP or RET rises completes
-on the old reference. The data are kept in both modes. The model has no array supply, so it does
-not check the retention voltage.
+206 ns and tau_sleep7 376 ns at tt, run mdl_model_tt). As in the macro, which switches its
+reference and header only once its one-shot is idle, an access already running when SLEEP or RET
+rises completes on the old reference. The data are kept in both modes. The model has no array
+supply, so it does not check the retention voltage.
 
-An access (EN high at a rising edge of CLK) while SLEEP or RET is high, or less than ``WAKE_NS``
-(2000 ns, the wait the datasheet gives) after the later of the two fell, is refused. The model
-prints a line with ``warning``, the time and the reason, and sets every Q bit to X. A write refused
-while SLEEP or RET is high leaves the memory as it was, because the macro gates new requests then.
-A write in the wake time is carried out by the macro, possibly on an array supply that has not
-recovered from retention, so the model marks that word X.
+An access (EN high at a rising edge of CLK) while SLEEP or RET is high or unknown, or less than
+``WAKE_NS`` (2000 ns, the wait the datasheet gives) after the later of the two fell, is refused.
+The model prints a line with ``warning``, the time and the reason, and sets every Q bit to X. A
+write refused while SLEEP or RET is high leaves the memory as it was, because the macro gates new
+requests then. A write in the wake time is carried out by the macro, possibly on an array supply
+that has not recovered from retention, so the model marks that word X.
 
-For example, a read 200 ns after a 10 us SLEEP at code 3 would find VREF about 55 mV above its tap
-at tt, and the stored 1s would read wrong. The model refuses it. The Icarus cases in
-``model/sleep_tb.sv``, run by ``tests/test_model_sleep.py``, hold the model to these rules: that
-read and the same after RET give X and one warning, a read 2 us after SLEEP or RET falls is right,
-a read that starts 1 ns before RET rises completes right on the tap, and a write in retention is
-refused and leaves the word as it was.
+For example, VREF at code 3 is 160 mV above its tap when SLEEP falls and still 54 mV above it
+200 ns later (tt, the SLEEP run of mdl_model_tt), so a read then would get the stored 1s wrong.
+The model refuses it. The Icarus cases in ``model/sleep_tb.sv``, run by
+``tests/test_model_sleep.py``, hold the model to these rules: that read and the same after RET
+give X and one warning, a read 2 us after SLEEP or RET falls is right, a read that starts 1 ns
+before RET rises completes right on the tap, and a write in retention is refused and leaves the
+word as it was.
 
 Parameters
 ----------
