@@ -55,8 +55,8 @@ For example, VREF at code 3 is 160 mV above its tap when SLEEP falls and still 5
 The model refuses it. The Icarus cases in ``model/sleep_tb.sv``, run by
 ``tests/test_model_sleep.py``, hold the model to these rules: that read and the same after RET
 give X and one warning, a read 2 us after SLEEP or RET falls is right, a read that starts 1 ns
-before RET rises completes right on the tap, and a write in retention is refused and leaves the
-word as it was.
+before RET rises completes right on the tap, a write in retention is refused and leaves the word as
+it was, and a write 200 ns after SLEEP falls leaves the word X.
 
 Parameters
 ----------

@@ -238,7 +238,7 @@ module hinread_model #(
         return vref_target + (vref_start - vref_target) * $exp(-elapsed / vref_tau);
     endfunction
 
-    // Why an access is refused, or empty: SLEEP or RET high, or within the wake time after both fell
+    // Why an access is refused, or empty: SLEEP or RET not low, or within the wake time after both fell
     function automatic string refusal();
         realtime since;
         if (SLEEP !== 1'b0 || RET !== 1'b0) return $sformatf("SLEEP %b RET %b", SLEEP, RET);
@@ -329,7 +329,7 @@ module hinread_model #(
                 vref = reference;
                 foreach (pair[c]) pair[c] = integrate(c, memory[address][c], reference);
                 #(at(t_q));
-                foreach (pair[c]) Q[c] <= ref_unknown ? 1'bx : pair[c] > 0.0;
+                foreach (pair[c]) Q[c] <= ref_unknown || memory[address][c] === 1'bx ? 1'bx : pair[c] > 0.0;
                 foreach (rbl[c]) rbl[c] = vdd;
             end
             busy = 1'b0;

@@ -86,6 +86,15 @@ module hinread_model_sleep_tb;
             ret = 1'b0;
             repeat (99) @(posedge clk);
             access(1'b0, 4'd0, '0, "after");
+        end else if (name == "sleep_write_in_wake") begin
+            @(posedge clk);
+            sleep = 1'b1;
+            repeat (REST_CYCLES) @(posedge clk);
+            sleep = 1'b0;
+            repeat (9) @(posedge clk);
+            access(1'b1, 4'd0, 16'h1234, "early");
+            repeat (100) @(posedge clk);
+            access(1'b0, 4'd0, '0, "after");
         end else $fatal(1, "unknown case %s", name);
         $finish;
     end

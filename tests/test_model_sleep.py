@@ -102,6 +102,13 @@ def test_write_in_retention_is_refused_and_data_kept(sleep_image):
     assert access(output, "after")["q"] == "5555"
 
 
+def test_write_in_the_wake_loses_the_word(sleep_image):
+    output = run_case(sleep_image, "sleep_write_in_wake")
+    assert access(output, "early")["q"] == "xxxx"
+    assert len(warnings(output)) == 1 and "write of word 0" in warnings(output)[0], output
+    assert access(output, "after")["q"] == "xxxx"
+
+
 def test_unknown_case_stops(sleep_image):
     result = subprocess.run(["vvp", "-n", str(sleep_image), f"+params={PARAMS}", "+case=nocase"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
