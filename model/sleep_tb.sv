@@ -36,7 +36,7 @@ module hinread_model_sleep_tb;
     endtask
 
     // SLEEP or RET high for REST_CYCLES, falling on a rising edge, then the read of word 0 on the
-    // rising edge WAIT_CYCLES later
+    // rising edge wait_cycles later
     task automatic rest_then_read(input logic retain, input int wait_cycles);
         @(posedge clk);
         if (retain) ret = 1'b1;
