@@ -316,6 +316,6 @@ def test_power_deck_at_20_mhz_is_the_power_bench():
 def test_power_deck_at_5_mhz_stretches_the_schedule():
     deck = datasheet.power_deck(5)
     schedule, fill = gen_benches.power_schedule()
-    stop = (200e-9 / 2 + 1e-9) + len(schedule.cycles) * 200e-9
+    stop = schedule.first_edge + fill * schedule.fast_period + (len(schedule.cycles) - fill) * 200e-9
     assert deck.startswith("hinread power at 5 MHz")
     assert f".tran 1n {stop:.4e}" in deck

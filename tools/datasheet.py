@@ -155,8 +155,8 @@ def make_runs(parallel):
 def power_deck(rate):
     schedule, fill = gen_benches.power_schedule()
     period = 1e-6 / rate
-    # The first clock edge follows half a period of settled inputs, as in every generated schedule
-    variant = dataclasses.replace(schedule, period=period, first_edge=period / 2 + 1e-9)
+    # Only the measured cycles change rate; the fill keeps the 20 ns cycle of the power bench
+    variant = dataclasses.replace(schedule, period=period)
     with unittest.mock.patch.object(gen_benches, "power_schedule", lambda: (variant, fill)):
         text = gen_benches.power_deck()
     title, _, rest = text.partition("\n")
@@ -772,7 +772,9 @@ def build(leave_out_window=False):
         ["D[15:0]", "in", "16", "write data"],
         ["Q[15:0]", "out", "16", "read data, held from one read to the next"],
         ["REF[2:0]", "in", "3", "reference code, not registered; code 3 in normal operation"],
-        ["SLEEP", "in", "1", "high turns off the ladder, the bias and the sense amplifiers' tails; data are kept"],
+        ["SLEEP", "in", "1", "high turns off the ladder, the bias and the sense amplifiers' tails and holds the "
+                             "clock; data are kept"],
+        ["RET", "in", "1", "high holds the data on the lowered array supply VDDA and blocks every access; implies SLEEP"],
         ["VDD", "supply", "1", "1.62 to 1.98 V"],
         ["VSS", "ground", "1", "ground"],
     ]
@@ -936,7 +938,7 @@ def waits_section(rows, settle_cycles):
         "REF and SLEEP are not registered, and VREF settles on its 10 pF capacitor after either changes.",
         f"Wait {microseconds(code_wait)} after any change of REF and {microseconds(sleep_wait)} after SLEEP falls "
         "before the next access,",
-        "and hold EN low while SLEEP is high and during the wait. The screen waits SETTLE_CYCLES cycles",
+        "and hold EN low while SLEEP or RET is high and during the wait. The screen waits SETTLE_CYCLES cycles",
         f"({settle_cycles} by default) after each change of REF, which is {microseconds(screen_wait)} at its fastest "
         f"clock of {SCREEN_CLOCK_MHZ} MHz"
         + ("." if screen_wait >= code_wait else ", shorter than the wait after REF, so the screen's clock must be "
