@@ -42,6 +42,9 @@ def test_wrong_count_missing_row_and_missing_file(tmp_path):
         snm_tail.read_samples(CASES / "retention_snm_values.csv", "hold_snm")
     with pytest.raises(snm_tail.TailError, match="no such file"):
         snm_tail.read_samples(tmp_path / "values.csv", "retention_snm")
+    (tmp_path / "at.csv").write_text("row,where,value\nretention_snm,sf vdd=1.36 sample 1,183\n"
+                                      "retention_snm,sf vdd=1.36 sample 2,187\n")
+    assert set(snm_tail.read_samples(tmp_path / "at.csv", "retention_snm")) == {"sf vdd=1.36"}
     (tmp_path / "plain.csv").write_text("row,where,value\nretention_snm,tt,100\n")
     with pytest.raises(snm_tail.TailError, match="is not 'CORNER sample N'"):
         snm_tail.read_samples(tmp_path / "plain.csv", "retention_snm")

@@ -17,7 +17,10 @@ class TailError(RuntimeError):
 
 
 def read_samples(path, row):
-    """Values of one row by corner, from the rows whose place reads 'CORNER sample N'."""
+    """Values of one row by corner, from the rows whose place reads 'CORNER sample N'.
+
+    A run with --at gives places such as 'sf vdd=1.36 sample 4', kept whole as the corner.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise TailError(f"{path}: no such file")
@@ -29,7 +32,7 @@ def read_samples(path, row):
         for line, record in enumerate(reader, start=2):
             if record["row"] != row:
                 continue
-            place = re.fullmatch(r"(\S+) sample (\d+)", record["where"] or "")
+            place = re.fullmatch(r"(\S.*) sample (\d+)", record["where"] or "")
             if not place:
                 raise TailError(f"{path}:{line}: '{record['where']}' is not 'CORNER sample N'")
             try:
