@@ -25,9 +25,9 @@ xcell15 RWL WWL RBL WBLO WBLBO VDDA VSS hinread_bitcell
 v_dd vdd 0 {vdd}
 v_rwl rwl 0 0
 
-* RET rises after the writes; the block has its own supply source, and VDDA reaches the array
+* RET rises 1 us after the writes; the block has its own supply source, and VDDA reaches the array
 * through an ammeter
-v_ret ret 0 PWL(0 0 20n 0 20.1n {vdd})
+v_ret ret 0 PWL(0 0 1u 0 1.0001u {vdd})
 v_block vdd_block 0 {vdd}
 xretention ret vdda_block vdd_block 0 hinread_retention
 v_array vdda_block vdda 0
@@ -76,12 +76,13 @@ option gmin=1e-15
 tran 1u 150u
 meas tran vdd_write find v(vdd) at=4.5n
 meas tran vdda_write min v(vdda) from=4.5n to=12n
+meas tran array_full avg i(v_array) from=0.5u to=1u
 meas tran level avg v(vdda) from=140u to=150u
 meas tran array avg i(v_array) from=140u to=150u
 meas tran supply avg i(v_block) from=140u to=150u
 meas tran header avg @m.xretention.xheader.msky130_fd_pr__pfet_01v8_hvt[id] from=140u to=150u
 let settled = level + 0.01
-meas tran settle_time when v(vdda)=settled fall=1 from=20n
+meas tran settle_time when v(vdda)=settled fall=1 from=1u
 
 * word 0 holds 1 0 after its inverted write, word 5 holds 0 1
 let q_end = length(time) - 1
@@ -102,8 +103,9 @@ end
 let write_droop_mv = (vdd_write - vdda_write) * 1e3
 let level_mv = level * 1e3
 let level_gmin_delta_mv = abs($level_coarse - level) * 1e3
-let settle_us = (settle_time - 20e-9) * 1e6
+let settle_us = (settle_time - 1e-6) * 1e6
 let array_na = array * 1e9
+let array_full_na = array_full * 1e9
 let header_na = abs(header) * 1e9
 let supply_na = -supply * 1e9
 echo "write_droop_mv = $&write_droop_mv"
@@ -111,6 +113,7 @@ echo "level_mv = $&level_mv"
 echo "level_gmin_delta_mv = $&level_gmin_delta_mv"
 echo "settle_us = $&settle_us"
 echo "array_na = $&array_na"
+echo "array_full_na = $&array_full_na"
 echo "header_na = $&header_na"
 echo "supply_na = $&supply_na"
 echo "held_errors = $&held_errors"
