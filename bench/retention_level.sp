@@ -81,8 +81,9 @@ meas tran level avg v(vdda) from=140u to=150u
 meas tran array avg i(v_array) from=140u to=150u
 meas tran supply avg i(v_block) from=140u to=150u
 meas tran header avg @m.xretention.xheader.msky130_fd_pr__pfet_01v8_hvt[id] from=140u to=150u
-let settled = level + 0.01
-meas tran settle_time when v(vdda)=settled fall=1 from=1u
+* last time VDDA stood more than 10 mV over its level, defined even if it never settles
+let above = time * (v(vdda) gt level + 0.01)
+let settle_time = vecmax(above)
 
 * word 0 holds 1 0 after its inverted write, word 5 holds 0 1
 let q_end = length(time) - 1
