@@ -5,8 +5,8 @@ In retention the cells keep their data on a lowered array supply VDDA, while the
 VDD with every wordline low, the write bitlines at VDD and RBL precharged. The retention block sits
 between VDD and VDDA and is driven by RET_IDLE. While RET_IDLE is low a header connects VDDA to VDD.
 When it rises the header turns off, a bleed pulls VDDA down, and a diode clamp from VDD catches it
-one diode drop below VDD. The level therefore follows VDD, at about 0.93 to 1.0 V for a 1.62 V
-supply and 1.23 V at 1.98 V.
+one diode drop below VDD. The level therefore follows VDD, at 0.95 to 1.01 V for a 1.62 V supply and
+1.30 V at 1.98 V.
 
 The block
 ---------
@@ -23,36 +23,35 @@ The block
      - pfet_01v8_hvt
      - 16 / 0.15
      - VDD to VDDA, gate RET
-     - Carries the cells' write current. Going from 8 to 16 um only took the dip during a write from
-       51 to 40 mV at ss (runs ret_level and ret_final_retention_level_ss), because most of the dip
-       is the cells' own charge. Off in retention, hence hvt.
+     - Carries the cells' write current. The dip during a write is mostly the cells' own charge and
+       stays at 36 mV at ss. Off in retention, hence hvt.
    * - Xclamp
      - nfet_01v8
      - 1 / 1
      - diode from VDD (gate and drain) to VDDA
-     - Sets the level. At 1 / 1 the lowest level, at fs, is 934 mV, where the hold margin is still
-       about three times the 100 mV row.
-   * - Xbleed
-     - pfet_01v8
-     - 0.42 / 8
-     - VDDA to a foot node, gate at VSS, n-well on VDDA
-     - Draws about 4.5 nA at the cold corners, enough that the gmin leakage across the array's
+     - Sets the level. At 1 / 1 the lowest level, at ss, is 947 mV, where the least hold margin is
+       still over three times the 100 mV row.
+   * - Xbleed1 to Xbleed12
+     - pfet_01v8_lvt
+     - 0.42 / 16 each, in series
+     - VDDA down to a foot node, gates at VSS, n-wells on VDDA
+     - Draws about 5 nA at the cold corners, enough that the gmin leakage across the array's
        junctions does not set the level. That leakage is about 0.8 nA at the default gmin, from a DC
        solution of the same array outside the project.
    * - Xbleed_switch
      - nfet_01v8
      - 0.42 / 0.15
      - foot node to VSS, gate RET
-     - Turns the bleed off outside retention, so SLEEP alone draws nothing from it.
+     - Turns the bleed off outside retention, so SLEEP draws nothing through it.
 
-The clamp drops most at the low supply when hot. At fs, 85 C and 1.62 V the bleed's fast PMOS is
-well on and the cells leak the most, so the slow clamp carries its largest current and VDDA is
-lowest (934 mV). At ff with 1.62 V the faster clamp holds 981 mV. The cold corners are where the
-bleed is weakest, and that is where it must still beat gmin.
-
-The bleed is subthreshold at -20 C and well on at 85 C, so its current grows about sixty-fold from
-ss to ff. We found no single device that gives a few nA cold and stays near that hot. In single-device DC
-sweeps at 1 V (not kept in the project), a diode-connected nfet_01v8 of 0.42 by 16 um sits near its
+The bleed is what costs current in retention. A long device is subthreshold at -20 C and well on at
+85 C, so its current grows many times from the cold corners to ff. Our first cut was a single
+pfet_01v8 of 0.42 by 8 um with its gate at VSS. It drew 5.0 nA at ss but 292 nA at ff (runs
+ret_final_retention_level_ss and ret_final_retention_level_ff, made with that cut). The twelve lvt
+devices in series act as one device 192 um long. It is near strong inversion at every corner, so the
+block's draw grows only from 5.1 nA at ss to 55 nA at ff. The stack has 81 um2 of gate. Going further
+toward a temperature-independent current does not fit. In single-device DC sweeps at 1 V (not kept
+in the project), a diode-connected nfet_01v8 of 0.42 by 16 um sits near its
 zero-temperature-coefficient point but already draws 0.5 to 0.7 uA. The kit's models stop at 20 um,
 and at ss and -20 C the nfet_01v8 model fails its own parameter check (negative Eta0) at 20 um.
 
@@ -66,7 +65,7 @@ VDDA. RET rises 1 us later, and the bench runs to 150 us. It averages VDDA and t
 the last 10 us, first at the default gmin of 1e-12 S and then at 1e-15 S, and the figures below
 are from the second run. Four cells are checked for their data at the end.
 
-.. list-table:: Retention level and currents, 256 cells (runs ret_final_retention_level_CORNER)
+.. list-table:: Retention level and currents, 256 cells (runs ret2_retention_level_CORNER)
    :header-rows: 1
 
    * - Corner
@@ -79,76 +78,77 @@ are from the second run. Four cells are checked for their data at the end.
      - Block from VDD (nA)
      - Write dip (mV)
    * - tt, 1.80 V, 25 C
-     - 1077.8
-     - 0.36
-     - 1.8
-     - 0.012
+     - 1115.6
+     - 1.18
+     - 13.9
+     - 0.013
      - 0.60
-     - 7.6e-6
-     - 62.8
-     - 57.3
+     - 7.2e-6
+     - 21.6
+     - 51.8
    * - ss, 1.62 V, -20 C
-     - 948.3
-     - 2.60
-     - 10.0
+     - 947.5
+     - 3.18
+     - 39.3
      - 0.0017
      - 0.18
      - 9.0e-10
-     - 5.0
-     - 39.7
+     - 5.1
+     - 36.0
    * - ff, 1.98 V, 85 C
-     - 1225.8
-     - 0.13
-     - 0.75
-     - 4.37
-     - 9.13
-     - 0.027
-     - 292.2
-     - 80.6
+     - 1298.1
+     - 0.67
+     - 7.2
+     - 4.64
+     - 9.14
+     - 0.024
+     - 54.7
+     - 72.4
    * - sf, 1.62 V, -20 C
-     - 1001.8
-     - 3.03
-     - 9.5
-     - 0.0097
+     - 994.6
+     - 2.97
+     - 32.0
+     - 0.0034
      - 0.16
-     - 7.7e-10
-     - 4.4
-     - 36.3
+     - 7.8e-10
+     - 5.8
+     - 33.2
    * - fs, 1.62 V, 85 C
-     - 933.9
-     - 0.38
-     - 2.2
-     - 5.49
-     - 8.29
-     - 0.026
-     - 57.1
-     - 59.1
-   * - ff, 1.62 V, 85 C (outside CI, run ret_final_retention_level_ff_v162)
-     - 980.6
-     - 0.36
-     - 2.0
-     - 3.55
-     - 6.07
-     - 0.023
-     - 62.5
-     - 58.3
+     - 965.0
+     - 0.99
+     - 14.8
+     - 5.59
+     - 8.30
+     - 0.025
+     - 25.8
+     - 52.6
+   * - ff, 1.62 V, 85 C (outside CI, run ret2_retention_level_ff_v162)
+     - 1013.6
+     - 0.99
+     - 12.6
+     - 3.65
+     - 6.06
+     - 0.022
+     - 26.9
+     - 52.7
 
 "Array, VDDA at VDD" is the array's current over the 0.5 us before RET rises, with the header on.
 "Block from VDD" is all that the block draws in retention: the bleed, the array's current and the
-header's leakage. Settling is the time from RET rising until VDDA is within 10 mV of its level. Every
-checked cell held its data at every corner.
+header's leakage. Settling is the time from RET rising to the last moment VDDA stood more than
+10 mV over its level. Every checked cell held its data at every corner.
 
 The project's rows on this bench ask for a level of at least 850 mV, a gmin difference of at most
-5 mV and settling within 100 us. The gmin difference is largest at the cold corners, 3.0 mV at sf,
-where the bleed's 4.4 nA faces about 0.8 nA of gmin current. The bench's VDDA has only the cells'
-own capacitance. The column wiring in the macro adds more, which slows settling in proportion, and
-10 us at ss leaves room for that.
+5 mV and settling within 100 us. The gmin difference is largest at the cold corners, 3.2 mV at ss,
+where the bleed's 5 nA faces about 0.8 nA of gmin current. The lowest level is at ss, where the
+clamp's nfet is both slow and cold. At the hot corners the bleed and the array's leakage grow
+together, so fs stays 18 mV above ss. The bench's VDDA has only the cells' and the block's own
+capacitance. The column wiring in the macro adds more and slows settling in proportion, so the
+39 us at ss leaves room for about two and a half times the bench's capacitance.
 
 Note that retention as built draws more than it saves. With hvt pull-ups the array takes only 9.1 nA
-from VDDA at ff with VDDA at 1.98 V, and 4.4 nA at the retention level, while the bleed alone draws
-almost 0.3 uA there. At tt the array's 0.6 nA becomes 0.012 nA, and the block draws 63 nA. The
-bleed is what the gmin row costs, so any saving from retention would need a bleed that stays at a
-few nA when hot.
+from VDDA at ff with VDDA at 1.98 V, and 4.6 nA at the retention level, while the block draws 55 nA
+in all. At tt the array's 0.6 nA becomes 0.013 nA, and the block draws 22 nA. The bleed is what the
+gmin row costs, so retention would only pay with a bleed that stays at a few nA when hot.
 
 Noise margin in retention
 -------------------------
@@ -158,13 +158,14 @@ on VDDA. It settles for 100 us after RET rises, takes VDDA as the level, and the
 butterfly of two open-loop half cells supplied at that level, with the wordline low and the write
 bitline at VDD. ``tools/snm.py`` reads the butterfly. Mismatch is drawn for the cells and for the
 block, so each sample has its own level. One word stands in for the array to keep the 150 runs
-cheap. Its level is within 3 mV of the 256-cell level at every corner (936.7 against 933.9 mV at
-fs, the largest difference, runs ret_final_retention_snm_fs and ret_final_retention_level_fs).
+cheap. Its nominal level is within 8 mV of the 256-cell level at every corner, and above it at the
+hot corners, where the missing cells' leakage counts (972.6 against 965.0 mV at fs, runs
+ret2_retention_snm_fs and ret2_retention_level_fs).
 
 ``tools/snm_tail.py`` reads a run's ``spec/values.csv`` and gives the mean less 4.6 sigma of the
 samples at each corner.
 
-.. list-table:: Hold noise margin in retention, 30 samples a corner (run ret_snm)
+.. list-table:: Hold noise margin in retention, 30 samples a corner (run ret2_snm)
    :header-rows: 1
 
    * - Corner
@@ -173,50 +174,51 @@ samples at each corner.
      - Sigma (mV)
      - Mean less 4.6 sigma (mV)
    * - tt
-     - 390.2
-     - 438.6
-     - 19.7
-     - 348.1
+     - 430.7
+     - 456.0
+     - 14.2
+     - 390.8
    * - ss
-     - 309.3
-     - 355.1
-     - 20.8
-     - 259.3
+     - 326.6
+     - 356.1
+     - 14.4
+     - 289.9
    * - ff
-     - 460.3
-     - 492.5
-     - 13.1
-     - 432.3
+     - 497.0
+     - 520.5
+     - 11.1
+     - 469.3
    * - sf
-     - 249.8
-     - 299.8
-     - 22.4
-     - 196.7
+     - 269.6
+     - 298.2
+     - 15.2
+     - 228.0
    * - fs
-     - 294.2
-     - 334.3
-     - 21.9
-     - 233.7
+     - 319.4
+     - 355.1
+     - 20.7
+     - 260.0
 
-The row retention_snm asks for at least 100 mV in every sample. The least is 249.8 mV, at sf
-sample 13, where the slow pull-up is weakest at -20 C. To find where the level row should sit, we ran
-sf with VDD lowered until the level came down to 848 mV (``--at vdd=1.36``, run ret_snm_sf136). The
-least sample was then 183.3 mV, and the mean less 4.6 sigma 132.4 mV. The level row's 850 mV keeps
-the margin there, with room for the whole array's extra pull at the hot corners.
+The row retention_snm asks for at least 100 mV in every sample. The least is 269.6 mV, at sf
+sample 18, where the slow pull-up is weakest at -20 C. To see where the level row should sit, we ran
+sf with VDD lowered to 1.36 V (run ret2_snm_sf136), which brought the level down to 804 to 819 mV.
+The least sample was then 181.8 mV, and the mean less 4.6 sigma 146.3 mV. The level row's 850 mV
+keeps the margin there, with room for the whole array's extra pull at the hot corners.
 
 Planted fault
 -------------
 
-``tests/faults/bleed_width_length_swapped.patch`` types the bleed as 8 um wide and 0.42 um long.
-On a patched copy of the project the level bench gave 772 mV at fs (run fault_bleed in that copy),
-which fails the level row, and 877 to 947 mV at the other corners. The noise-margin row alone would
-not catch it. In the same copy the least of 30 samples at fs was still 207.2 mV, at a level of
-766 to 779 mV (run fault_bleed_snm_fs).
+``tests/faults/bleed_gates_on_ret.patch`` puts the gates of the bleed stack on RET instead of VSS,
+so the stack is off in retention. On a patched copy of the project the level bench (run fault_gates
+in that copy) gave gmin differences of 148 to 160 mV at tt, ss and sf and 6.6 mV at ff, which fails
+the gmin row, and settling over 100 us at every corner. RET's edge also couples through the stack's
+gates and lifts VDDA above VDD at tt, ss and sf (1860 mV at tt), so the level row alone would not
+catch the fault.
 
 Cost
 ----
 
-.. list-table:: CPU time of one run (user and system, runs ret_final_BENCH_CORNER)
+.. list-table:: CPU time of one run (user and system, runs ret2_BENCH_CORNER)
    :header-rows: 1
 
    * - Bench
@@ -226,21 +228,21 @@ Cost
      - sf
      - fs
    * - retention_level (s)
-     - 33.7
-     - 46.7
-     - 38.7
-     - 36.5
-     - 41.1
+     - 39.6
+     - 36.6
+     - 30.5
+     - 32.6
+     - 32.1
    * - retention_snm, one sample (s)
-     - 4.6
-     - 5.1
-     - 4.9
-     - 4.9
-     - 5.1
+     - 5.2
+     - 4.4
+     - 5.6
+     - 4.7
+     - 3.9
 
-The 30-sample run of the noise margin at all five corners took 597 CPU seconds (run ret_snm), and the
-level bench at all five about 3.3 CPU minutes. Most of the level bench's time is spent expanding the
-kit's subcircuits for 256 cells, which grows faster than the cell count.
+The 30-sample run of the noise margin at all five corners took 561 CPU seconds (run ret2_snm), and
+the planted fault's five level runs 158 CPU seconds. Most of the level bench's time is spent
+expanding the kit's subcircuits for 256 cells, which grows faster than the cell count.
 
 What was not run
 ----------------
