@@ -1,0 +1,253 @@
+Retention
+=========
+
+In retention the cells keep their data on a lowered array supply VDDA, while the periphery stays on
+VDD with every wordline low, the write bitlines at VDD and RBL precharged. The retention block sits
+between VDD and VDDA and is driven by RET_IDLE. While RET_IDLE is low a header connects VDDA to VDD.
+When it rises the header turns off, a bleed pulls VDDA down, and a diode clamp from VDD catches it
+one diode drop below VDD. The level therefore follows VDD, at 0.95 to 1.01 V for a 1.62 V supply and
+1.30 V at 1.98 V.
+
+The block
+---------
+
+.. list-table:: Devices of the retention block (um)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Connection
+     - Reason
+   * - Xheader
+     - pfet_01v8_hvt
+     - 16 / 0.15
+     - VDD to VDDA, gate RET
+     - Carries the cells' write current. The dip during a write is mostly the cells' own charge and
+       stays at 36 mV at ss. Off in retention, hence hvt.
+   * - Xclamp
+     - nfet_01v8
+     - 1 / 1
+     - diode from VDD (gate and drain) to VDDA
+     - Sets the level. At 1 / 1 the lowest level, at ss, is 947 mV, where the least hold margin is
+       still over three times the 100 mV row.
+   * - Xbleed1 to Xbleed12
+     - pfet_01v8_lvt
+     - 0.42 / 16 each, in series
+     - VDDA down to a foot node, gates at VSS, n-wells on VDDA
+     - Draws about 5 nA at the cold corners, enough that the gmin leakage across the array's
+       junctions does not set the level. That leakage is about 0.8 nA at the default gmin, from a DC
+       solution of the same array outside the project.
+   * - Xbleed_switch
+     - nfet_01v8
+     - 0.42 / 0.15
+     - foot node to VSS, gate RET
+     - Turns the bleed off outside retention, so SLEEP draws nothing through it.
+
+The bleed is what costs current in retention. A long device is subthreshold at -20 C and well on at
+85 C, so its current grows many times from the cold corners to ff. Our first cut was a single
+pfet_01v8 of 0.42 by 8 um with its gate at VSS. It drew 5.0 nA at ss but 292 nA at ff (runs
+ret_final_retention_level_ss and ret_final_retention_level_ff, made with that cut). The twelve lvt
+devices in series act as one device 192 um long. It is near strong inversion at every corner, so the
+block's draw grows only from 5.1 nA at ss to 55 nA at ff. The stack has 81 um2 of gate. Going further
+toward a temperature-independent current does not fit. In single-device DC sweeps at 1 V (not kept
+in the project), a diode-connected nfet_01v8 of 0.42 by 16 um sits near its
+zero-temperature-coefficient point but already draws 0.5 to 0.7 uA. The kit's models stop at 20 um,
+and at ss and -20 C the nfet_01v8 model fails its own parameter check (negative Eta0) at 20 um.
+
+Level, settling and currents
+----------------------------
+
+The level bench (``bench/retention_level.sp``) holds 256 bit cells, sixteen words of sixteen, on
+the block's VDDA. Read wordlines are low and every RBL sits at VDD. With the header on, the bench
+writes every word and then writes word 0 inverted alone, which flips 16 cells and gives the dip on
+VDDA. RET rises 1 us later, and the bench runs to 150 us. It averages VDDA and the currents over
+the last 10 us, first at the default gmin of 1e-12 S and then at 1e-15 S, and the figures below
+are from the second run. Four cells are checked for their data at the end.
+
+.. list-table:: Retention level and currents, 256 cells (runs ret2_retention_level_CORNER)
+   :header-rows: 1
+
+   * - Corner
+     - Level (mV)
+     - Level at gmin 1e-12 less 1e-15 (mV)
+     - Settling (us)
+     - Array, retention (nA)
+     - Array, VDDA at VDD (nA)
+     - Header off (nA)
+     - Block from VDD (nA)
+     - Write dip (mV)
+   * - tt, 1.80 V, 25 C
+     - 1115.6
+     - 1.18
+     - 13.9
+     - 0.013
+     - 0.60
+     - 7.2e-6
+     - 21.6
+     - 51.8
+   * - ss, 1.62 V, -20 C
+     - 947.5
+     - 3.18
+     - 39.3
+     - 0.0017
+     - 0.18
+     - 9.0e-10
+     - 5.1
+     - 36.0
+   * - ff, 1.98 V, 85 C
+     - 1298.1
+     - 0.67
+     - 7.2
+     - 4.64
+     - 9.14
+     - 0.024
+     - 54.7
+     - 72.4
+   * - sf, 1.62 V, -20 C
+     - 994.6
+     - 2.97
+     - 32.0
+     - 0.0034
+     - 0.16
+     - 7.8e-10
+     - 5.8
+     - 33.2
+   * - fs, 1.62 V, 85 C
+     - 965.0
+     - 0.99
+     - 14.8
+     - 5.59
+     - 8.30
+     - 0.025
+     - 25.8
+     - 52.6
+   * - ff, 1.62 V, 85 C (outside CI, run ret2_retention_level_ff_v162)
+     - 1013.6
+     - 0.99
+     - 12.6
+     - 3.65
+     - 6.06
+     - 0.022
+     - 26.9
+     - 52.7
+
+"Array, VDDA at VDD" is the array's current over the 0.5 us before RET rises, with the header on.
+"Block from VDD" is all that the block draws in retention: the bleed, the array's current and the
+header's leakage. Settling is the time from RET rising to the last moment VDDA stood more than
+10 mV over its level. Every checked cell held its data at every corner.
+
+The project's rows on this bench ask for a level of at least 850 mV, a gmin difference of at most
+5 mV and settling within 100 us. The gmin difference is largest at the cold corners, 3.2 mV at ss,
+where the bleed's 5 nA faces about 0.8 nA of gmin current. The lowest level is at ss, where the
+clamp's nfet is both slow and cold. At the hot corners the bleed and the array's leakage grow
+together, so fs stays 18 mV above ss. The bench's VDDA has only the cells' and the block's own
+capacitance. The column wiring in the macro adds more and slows settling in proportion, so the
+39 us at ss leaves room for about two and a half times the bench's capacitance.
+
+Note that retention as built draws more than it saves. With hvt pull-ups the array takes only 9.1 nA
+from VDDA at ff with VDDA at 1.98 V, and 4.6 nA at the retention level, while the block draws 55 nA
+in all. At tt the array's 0.6 nA becomes 0.013 nA, and the block draws 22 nA. The bleed is what the
+gmin row costs, so retention would only pay with a bleed that stays at a few nA when hot.
+
+Noise margin in retention
+-------------------------
+
+The noise-margin bench (``bench/retention_snm.sp``) has the retention block with one word of 16 cells
+on VDDA. It settles for 100 us after RET rises, takes VDDA as the level, and then sweeps the
+butterfly of two open-loop half cells supplied at that level, with the wordline low and the write
+bitline at VDD. ``tools/snm.py`` reads the butterfly. Mismatch is drawn for the cells and for the
+block, so each sample has its own level. One word stands in for the array to keep the 150 runs
+cheap. Its nominal level is within 8 mV of the 256-cell level at every corner, and above it at the
+hot corners, where the missing cells' leakage counts (972.6 against 965.0 mV at fs, runs
+ret2_retention_snm_fs and ret2_retention_level_fs).
+
+``tools/snm_tail.py`` reads a run's ``spec/values.csv`` and gives the mean less 4.6 sigma of the
+samples at each corner.
+
+.. list-table:: Hold noise margin in retention, 30 samples a corner (run ret2_snm)
+   :header-rows: 1
+
+   * - Corner
+     - Least sample (mV)
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean less 4.6 sigma (mV)
+   * - tt
+     - 430.7
+     - 456.0
+     - 14.2
+     - 390.8
+   * - ss
+     - 326.6
+     - 356.1
+     - 14.4
+     - 289.9
+   * - ff
+     - 497.0
+     - 520.5
+     - 11.1
+     - 469.3
+   * - sf
+     - 269.6
+     - 298.2
+     - 15.2
+     - 228.0
+   * - fs
+     - 319.4
+     - 355.1
+     - 20.7
+     - 260.0
+
+The row retention_snm asks for at least 100 mV in every sample. The least is 269.6 mV, at sf
+sample 18, where the slow pull-up is weakest at -20 C. To see where the level row should sit, we ran
+sf with VDD lowered to 1.36 V (run ret2_snm_sf136), which brought the level down to 804 to 819 mV.
+The least sample was then 181.8 mV, and the mean less 4.6 sigma 146.3 mV. The level row's 850 mV
+keeps the margin there, with room for the whole array's extra pull at the hot corners.
+
+Planted fault
+-------------
+
+``tests/faults/bleed_gates_on_ret.patch`` puts the gates of the bleed stack on RET instead of VSS,
+so the stack is off in retention. On a patched copy of the project the level bench (run fault_gates
+in that copy) gave gmin differences of 148 to 160 mV at tt, ss and sf and 6.6 mV at ff, which fails
+the gmin row, and settling over 100 us at every corner. RET's edge also couples through the stack's
+gates and lifts VDDA above VDD at tt, ss and sf (1860 mV at tt), so the level row alone would not
+catch the fault.
+
+Cost
+----
+
+.. list-table:: CPU time of one run (user and system, runs ret2_BENCH_CORNER)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - retention_level (s)
+     - 39.6
+     - 36.6
+     - 30.5
+     - 32.6
+     - 32.1
+   * - retention_snm, one sample (s)
+     - 5.2
+     - 4.4
+     - 5.6
+     - 4.7
+     - 3.9
+
+The 30-sample run of the noise margin at all five corners took 561 CPU seconds (run ret2_snm), and
+the planted fault's five level runs 158 CPU seconds. Most of the level bench's time is spent
+expanding the kit's subcircuits for 256 cells, which grows faster than the cell count.
+
+What was not run
+----------------
+
+Everything here is on the schematic, with no wiring on VDDA. The block is not yet in the macro's
+top level, so no whole-macro bench has run with it, and the 2 us wait after RET falls was not
+simulated. The level was run at the five locked corners and at ff with 1.62 V, not at the other
+crossings.
