@@ -363,9 +363,10 @@ RET_AFTER_WRITE = 1e-9
 # RET rises this long after the clock edge of the entry read, just after LAT at the corner: LAT rises
 # about 1.4 ns after CLK at ff, 2.3 ns at tt and 3.5 ns at ss (read timing note)
 RET_AFTER_READ = "{vdd > 1.9 ? 1.6e-9 : (vdd > 1.7 ? 2.5e-9 : 3.7e-9)}"
-# Settled VDDA in retention by supply and temperature, from the retention level bench; ss and sf
-# share 1.62 V and -20 C and take the lower of their two levels
-RETENTION_LEVEL = "{vdd > 1.9 ? 1.2 : (vdd > 1.7 ? 1.05 : 0.87)}"
+# Settled VDDA in retention by supply and temperature, from the retention level bench (runs
+# ret2_retention_level_C: tt 1.116, ss 0.947, ff 1.298, sf 0.995, fs 0.965 V); ss and sf share 1.62 V
+# and -20 C and take the lower of their two levels
+RETENTION_LEVEL = "{vdd > 1.9 ? 1.298 : (vdd > 1.7 ? 1.116 : (temp > 25 ? 0.965 : 0.947))}"
 
 
 def retention_schedule():
