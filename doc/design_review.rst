@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 Each finding below names the case that fails, how bad it is, what we changed, and the run or test
 that now covers it. R1 to R13 come from the first review, R14 from a second reading of the plan,
-and R15 onwards from a review of the landed macro, which read every netlist, the benches, the
+and R15 to R23 from a review of the landed macro, which read every netlist, the benches, the
 measurement script, the sign-off configuration and the pending list, and the waveforms of the first
-two reads at ss and sf from a clean-clone CI run.
+two reads at ss and sf from a clean-clone CI run. R24 to R32 come from a review of the plan for the
+retention mode and the standby current, and R33 to R35 from a review of the model, its benches and
+a first use of the project on a fresh clone.
 "Macro bench" is ``bench/macro.sp`` under ``signoff run``, which prints the named figures at every
 corner.
 
@@ -226,3 +228,98 @@ corner.
      - ``make neighbours``, and the checkerboard read with the victim in the middle at sf
        (doc/layout.rst, "Neighbour read").
 
+   * - R24
+     - RET raised 3 ns into a write at ss would reset the access flops, let WDE fall before WWL and
+       leave the written row with both write bitlines high. RET between LAT and the latch's
+       decision would leave the output latch a runt.
+     - serious
+     - SLEEP and RET gate only the access requests ahead of the access flops. The clock gate, ladder,
+       bias and array header follow SLEEP_IDLE and RET_IDLE, copies that wait until the one-shot is
+       idle (spice/hinread_control.spice).
+     - Retention bench (``bench/retention.sp``): RET rises 1 ns after a write's clock edge and just
+       after a read's LAT, every written word is read back after the wait, and Q must hold through
+       the hold. Rows retention_function and retention_entry_write.
+   * - R25
+     - CLK left running in SLEEP clocks 22 registers and the clock tree, about 1 uA at 2.4 MHz and
+       8 uA at 20 MHz, and nothing stops a write in SLEEP.
+     - serious
+     - The clock is gated at its input, and the internal clock is held high so every master stays
+       closed. EN and WE sit on the lower device of the gating NANDs, so their toggling moves no
+       internal node.
+     - The standby bench (``bench/leakage.sp``) and the retention bench run CLK at 20 MHz with EN,
+       WE, A and D toggling. Rows standby_leakage, standby_typical and retention_current.
+   * - R26
+     - An operating point cannot give the retention level at -20 C, where the array leaks under
+       1 nA and gmin adds about as much, and cells set by .ic back-drive VDDA.
+     - serious
+     - A bleed of about 5 nA cold (a stack of twelve long lvt PMOS) sets the level above leakage and
+       gmin. The level comes from a transient of the array and the retention block alone, at gmin
+       1e-12 and 1e-15, with cells written before RET rises.
+     - ``bench/retention_level.sp``, rows retention_level_gmin, retention_level and retention_settle
+       (doc/retention.rst).
+   * - R27
+     - The benches already took about 310 CPU minutes, and whole-macro retention runs would add
+       about 100.
+     - serious, partly upheld
+     - All retention figures share one whole-macro run a corner, the standby run is 330 ns long, the
+       power bench writes its fill at the 20 ns cycle and the column bench sets its cells through a
+       bench-driven write port. The total is measured in CI and tabled in doc/cpu.rst; what stays
+       over the budget is in signoff/pending (ci_time).
+     - ``.ci/run`` prints the CPU minutes of ``make test``; doc/cpu.rst.
+   * - R28
+     - About eleven rising edges between CLK and Q come from PMOS that are off when idle, and only
+       0.19 ns separated the 4.81 ns access at ss from the 5.0 ns target.
+     - minor
+     - The timing bench was run at ss with the hvt devices before they were adopted. The delay
+       line's first chain went from seven inverters to three and the predriver's NMOS was widened to
+       win the time back (doc/timing.rst, "hvt devices").
+     - Timing bench runs base_timing_ss, hvt_timing_ss and hvt4_timing_ss; read_access at every
+       corner.
+   * - R29
+     - The clamp's worst corner was argued at ss and -20 C, while a diode drops most when hot at the
+       low supply.
+     - minor
+     - The level is run at every corner and at ff with 1.62 V and 85 C. With the bleed stack the
+       lowest level is 947 mV at ss and the hot low-supply points sit at 965 mV (fs) and 1014 mV
+       (ff at 1.62 V).
+     - Runs ret2_retention_level_C and ret2_retention_level_ff_v162 (doc/retention.rst).
+   * - R30
+     - A header of pfet_01v8 at 0.15 um would leak as much as the array from 7 to 15 um of width.
+     - minor
+     - The header is a 16 um pfet_01v8_hvt. Its off current is printed beside the array's.
+     - ``bench/retention_level.sp`` prints both (at most 0.025 nA against 4.6 nA at ff).
+   * - R31
+     - The least of 30 samples sits near 1.9 sigma, while a lot of a thousand patches reaches about
+       4.6 sigma, and the hold bench tied the bitlines to VDDA.
+     - minor
+     - The retention noise-margin bench holds the write bitlines at VDD, and ``tools/snm_tail.py``
+       prints mean less 4.6 sigma of the 30 samples at each corner.
+     - Row retention_snm; run ret2_snm (least of 4.6 sigma 228.0 mV at sf).
+   * - R32
+     - Measuring standby_leakage in retention would judge a locked row in a mode it does not name.
+     - minor
+     - standby_leakage stays in SLEEP. Retention has its own rows.
+     - ``bench/leakage.sp`` (SLEEP only), ``bench/retention.sp``.
+   * - R33
+     - The ladder's enable sits at the bottom of the string, so in SLEEP the string and VREF float up
+       to VDD, but the model took VREF to 0 V. A read 200 ns after a 10 us SLEEP at code 3 returned
+       FFFF for 5555 on the model, where the circuit fails the stored 1s.
+     - serious
+     - The model takes VREF toward VDD in SLEEP and RET and back to its tap afterwards, with time
+       constants characterised at each code from a SLEEP run of the ladder and bias.
+     - Project row model_wake (model VREF against the transistor ladder after SLEEP falls) and
+       ``tests/test_model_sleep.py``.
+   * - R34
+     - The model had no RET and let a read through in SLEEP or right after a wake.
+     - serious
+     - The model has RET with the macro's rules. An access in SLEEP or RET, or within 2 us of
+       waking, gives X on Q and a warning, and an access already running completes.
+     - ``tests/test_model_sleep.py`` (Icarus).
+   * - R35
+     - On a fresh clone with an empty HOME, ``make checkerboard`` and ``make test`` stopped at once
+       because the column's GDS was not built and gdstk was only in the environment that
+       ``.ci/run`` made.
+     - minor
+     - The Makefile makes the virtual environment from requirements.txt and the layout as
+       prerequisites, and ``.ci/run`` calls ``make test`` alone.
+     - ``.ci/run`` on a fresh clone.

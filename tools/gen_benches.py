@@ -310,15 +310,18 @@ def stored(word):
     return checkerboard(word)
 
 
-def cell_nodesets():
-    """Every cell set to its stored word by .nodeset, which guides the operating point and holds nothing."""
-    lines = ["* Every cell starts with the checkerboard. .nodeset only guides the operating point, so a high node",
-             "* is given 1.5 V at every supply (ngspice reads no parameter there). Only Q is named in the",
-             "* extracted column."]
+def cell_states(high):
+    """Every cell's Q set to its stored word at the start, a one at the level high (a deck expression).
+
+    With .nodeset alone the operating point of the macro in SLEEP needed gmin stepping at ff, which
+    dropped the node sets and left all 256 cells at their trip point (0.68 V). .ic holds Q during the
+    operating point instead. It back-drives nothing, because a high Q is given exactly the cells' own
+    supply: VDD in SLEEP, where the header is on, and the .ic level of VDDA in retention."""
+    lines = ["* every cell starts with the checkerboard, a one at the array's own supply"]
     for row in range(WORDS):
         for bit in range(BITS):
-            level = "1.5" if (stored(row) >> bit) & 1 else "0"
-            lines.append(f".nodeset v({column_net(bit, f'xcell{row}.q')})={level}")
+            level = high if (stored(row) >> bit) & 1 else "0"
+            lines.append(f".ic v({column_net(bit, f'xcell{row}.q')})={level}")
     return lines
 
 
@@ -339,7 +342,7 @@ def leakage_deck():
              "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
              "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
              *INCLUDES, ".option num_threads=1 klu", ""]
-    lines += cell_nodesets() + [""]
+    lines += cell_states("{vdd}") + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd)", "run",
@@ -363,10 +366,10 @@ RET_AFTER_WRITE = 1e-9
 # RET rises this long after the clock edge of the entry read, just after LAT at the corner: LAT rises
 # about 1.4 ns after CLK at ff, 2.3 ns at tt and 3.5 ns at ss (read timing note)
 RET_AFTER_READ = "{vdd > 1.9 ? 1.6e-9 : (vdd > 1.7 ? 2.5e-9 : 3.7e-9)}"
-# Settled VDDA in retention by supply and temperature, from the retention level bench (runs
-# ret2_retention_level_C: tt 1.116, ss 0.947, ff 1.298, sf 0.995, fs 0.965 V); ss and sf share 1.62 V
-# and -20 C and take the lower of their two levels
-RETENTION_LEVEL = "{vdd > 1.9 ? 1.298 : (vdd > 1.7 ? 1.116 : (temp > 25 ? 0.965 : 0.947))}"
+# Settled VDDA in retention by supply, from the retention level bench (runs ret2_retention_level_C:
+# tt 1.116, ss 0.947, ff 1.298, sf 0.995, fs 0.965 V). A deck parameter sees the supply but not the
+# temperature, so the three corners at 1.62 V start at the lowest of their levels and drift up.
+RETENTION_LEVEL = "{vdd > 1.9 ? 1.298 : (vdd > 1.7 ? 1.116 : 0.947)}"
 
 
 def retention_schedule():
@@ -409,11 +412,11 @@ def retention_deck():
     start, stop = schedule.clock_rise(RETENTION_SKIP), schedule.clock_rise(RETENTION_HOLD)
     nodes = " ".join(f"v({node})" for node in retention_saves())
     lines = ["hinread retention: held data, blocked accesses, wake and RET during a write and a read", HEADER,
-             "* RET is high from the start. VDDA takes hundreds of microseconds to fall to its level through the",
+             "* RET is high from the start. VDDA takes tens of microseconds to fall to its level through the",
              "* bleed, so .ic starts it there and releases it once the operating point is found.",
              *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
              f".param retention_level = {RETENTION_LEVEL}", ""]
-    lines += cell_nodesets() + [".ic v(xmacro.vdda)={retention_level}", ""]
+    lines += cell_states("{retention_level}") + [".ic v(xmacro.vdda)={retention_level}", ""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
