@@ -733,7 +733,7 @@ def latch(c, y, lines):
     well_bottom = p_top - width_p - 0.18
     c.box(NWELL, 0, well_top, PITCH, well_bottom)
     if "out_p" in HVT:
-        # 0.18 clear of the reset gates above, which stay standard vt
+        # ends 0.18 above the gates, short of the standard-vt resets above
         c.box(HVTP, 0, p_top + 0.18, PITCH, well_bottom)
     for gate, target in ((gate_left[0], t[3]), (gate_right[0], t[6])):
         c.box(POLY, gate - 0.075, n_top - width_n, gate + 0.075, p_top - width_p)
