@@ -128,7 +128,8 @@ class Canvas:
         self.around(POLY, x, y, *((0.135, 0.165) if along == "y" else (0.165, 0.135)))
         self.around(LI, x, y, *((0.085, 0.17) if li_along == "y" else (0.17, 0.085)))
         if npc:
-            self.around(NPC, x, y, 0.195)
+            # 0.1 beyond the licon and no more, so a pad 0.275 from the diffusion stays 0.09 off the gate (npc.4)
+            self.around(NPC, x, y, 0.185)
 
     def tap(self, kind, x, y, count=1):
         """Substrate (p) or well (n) tie: a row of licons along x on tap diffusion."""
@@ -257,7 +258,7 @@ def bitcell(labels=False):
     c.box(POLY, bg[1] - 0.075, bottom, bg[1] + 0.075, y_qb)
     c.poly_contact(ag[2], y_q, li_along="x", npc=False)
     c.poly_contact(ag[1], y_qb, li_along="x", npc=False)
-    c.box(NPC, ag[1] - 0.195, y_q - 0.195, ag[2] + 0.195, y_qb + 0.195)
+    c.box(NPC, ag[1] - 0.185, y_q - 0.185, ag[2] + 0.185, y_qb + 0.185)
     c.poly_contact(bg[1], y_qb, li_along="x")
 
     # Q: core drain up to the track and across to its gate, the pull-up's drain down on metal 1
@@ -567,7 +568,7 @@ def tail(c, y, lines):
     vbn = [gy for gy, net in gates if net == "VBN"]
     dummies = [gy for gy, net in gates if net == "source"]
     c.box(POLY, x0 + 1.14, vbc[0], x0 + 1.41, vbc[-1])
-    c.box(NPC, x0 + 1.08, vbc[0] + 0.195, x0 + 1.47, vbc[-1] - 0.195)
+    c.box(NPC, x0 + 1.09, vbc[0] + 0.195, x0 + 1.46, vbc[-1] - 0.195)
     c.box(LI, x0 + 1.19, vbc[0], x0 + 1.36, vbc[-1])
     c.box(LI, x0 + 1.19, vbn[0], x0 + 1.36, vbn[-1])
     for gy in dummies:
@@ -590,7 +591,7 @@ def tail(c, y, lines):
     keep_pad = top + width + 0.275
     c.box(POLY, x0 + 1.275 - 0.075, top + width, x0 + 1.275 + 0.075, keep_pad)
     c.poly_contact(x0 + 1.275, keep_pad, li_along="y")
-    c.box(NPC, x0 + 1.08, vbn[-1], x0 + 1.47, keep_pad)
+    c.box(NPC, x0 + 1.09, vbn[-1], x0 + 1.46, keep_pad)
     units_bottom = bottom
     jog(c, lines, "VBN", x0 + 1.275, (vbn[3] + vbn[4]) / 2)
     c.mcon(x0 + 1.275, keep_pad)
@@ -608,7 +609,7 @@ def tail(c, y, lines):
                                   gates={"TAIL": (x0 + 1.275, [])}, pad_li="y")
     c.box(NSDM, t[1] - 0.27, units_bottom, contacts[1] + 0.27, top)
     c.box(POLY, x0 + 1.14, gates[0][0], x0 + 1.41, gates[-1][0])
-    c.box(NPC, x0 + 1.08, gates[0][0] + 0.195, x0 + 1.47, gates[-1][0] - 0.195)
+    c.box(NPC, x0 + 1.09, gates[0][0] + 0.195, x0 + 1.46, gates[-1][0] - 0.195)
     c.box(LI, x0 + 1.19, gates[0][0], x0 + 1.36, gates[-1][0])
     jog(c, lines, "TAIL", x0 + 1.275, (gates[1][0] + gates[2][0]) / 2)
     track(c, t[5], tie, rows[-1][0])
@@ -709,7 +710,7 @@ def latch(c, y, lines):
     c.stack(t[7] - width / 2, top, width, items, kind="p",
             rows={"fall": [V(t[8])], "vdd": [V(t[9])], "low": [V(t[6])]}, gates={"LAT": (CENTRE, [])}, pad_li="y")
     c.box(POLY, CENTRE - 0.135, gates[0][0], CENTRE + 0.135, gates[1][0])
-    c.box(NPC, CENTRE - 0.195, gates[0][0] + 0.195, CENTRE + 0.195, gates[1][0] - 0.195)
+    c.box(NPC, CENTRE - 0.185, gates[0][0] + 0.195, CENTRE + 0.185, gates[1][0] - 0.195)
     c.box(LI, CENTRE - 0.085, gates[0][0], CENTRE + 0.085, gates[1][0])
     c.mcon(CENTRE, (gates[0][0] + gates[1][0]) / 2)
     c.via(CENTRE, (gates[0][0] + gates[1][0]) / 2)
