@@ -4,7 +4,7 @@ Column layout
 One column of hinread is drawn by ``layout/column.py`` with gdstk and written to
 ``build/gds/hinread_column.gds`` by ``make layout``. It holds exactly the netlist of the column
 subcircuit: sixteen 8T cells on one read bitline (RBL), the RBL precharge PMOS and the sense
-amplifier. The column is 4.60 um wide and 122.99 um tall (565.75 um2, run ``lay_check``), and
+amplifier. The column is 4.60 um wide and 122.99 um tall (565.75 um2, run ``h1_lay_check``), and
 columns abut side by side without mirroring.
 
 .. image:: column_layout.png
@@ -24,6 +24,11 @@ sits on one NMOS strip (WBL, WWL, Q, QB, VSS, Q, QB, WWL, WBLB), the read port o
 beside it, and the two pull-ups above in the n-well. Every other cell is mirrored, so neighbours
 share the VSS rail with its substrate ties and the VDDA rail with its well ties. The cells' n-well
 is on VDDA and runs across the column.
+
+The pull-ups are pfet_01v8_hvt, because one of the two is off whenever the cell holds data. Their
+hvtp runs the full width of the cell from the well edge to the VDDA rail, so it merges with the
+mirrored neighbour's and with the next column's, and the array carries one hvtp strip for each pair
+of cells.
 
 Word lines RWL and WWL and both rails run across on metal 1. The bit lines run along the column on
 metal 2 in the order WBL, VDDA, WBLB, RBL, VSS, so RBL lies between WBLB and a VSS line and never
@@ -58,7 +63,7 @@ join every VDD and every VSS line. From the top:
        of the column, so each row is one gate net
    * - equaliser PMOS and the EQ inverter
      - lvt fingers on both sides with their gates across the centre; the inverter's gate runs
-       through the well edge
+       through the well edge, and its PMOS is hvt
    * - equaliser NMOS
      - one half on each side, straight between the diode and out tracks
    * - tail
@@ -66,10 +71,17 @@ join every VDD and every VSS line. From the top:
        the keep-alive device and the foot switch
    * - StrongARM latch
      - input and clock fingers on two strips, the cross-coupled inverters with their gates through
-       the well edge, resets and output inverters below
+       the well edge, resets and output inverters below; the output inverters' PMOS are hvt
 
 The internal nodes (diode, out, common) stay on the inner tracks, and the edge tracks carry VREF or a
 supply along the whole block, so they screen the inner tracks from the next column.
+
+Three PMOS of the sense amplifier are off between reads and are hvt: the EQ inverter's PMOS and the
+two output inverters' PMOS. Each gets a band of hvtp across the column, inside its n-well, with
+0.18 um of hvtp beyond its gate. The EQ inverter's band sits 0.85 um below the lvtn of the
+equaliser, against the 0.38 um that hvtp needs from lvtn. The output inverters' band ends 0.18 um
+above their gates, so the reset PMOS above, which stay standard vt, are 0.49 um from hvtp and
+0.67 um from the nearest hvt gate.
 
 Ports and labels
 ----------------
@@ -84,14 +96,24 @@ Checks and results
 ------------------
 
 The column is judged by ``signoff run signoff/hinread_column.toml --only drc,lvs,pex``, which passes
-in run ``lay_check``: Magic's full rules and the kit's KLayout deck find no error, LVS matches and
-the capacitance-only extraction passes. ``signoff extract signoff/hinread_column.toml
+in run ``h1_lay_check``, with the hvt devices: Magic's full rules and the kit's KLayout deck find no
+error, LVS matches all 165 devices (35 of them pfet_01v8_hvt) and the capacitance-only extraction
+passes.
+
+The sign-off's KLayout deck (``sky130A_mr.drc``) checks hvtp only for width and spacing, and it has
+no rule for the spacing of npc to a gate. The kit's other KLayout deck, ``sky130A.lydrc``, has both,
+so it was also run on the GDS with its front-end rules switched on (``FEOL = true``, one thread).
+It finds no error. Before the npc around the poly pads was trimmed to 0.1 um beyond the licon, it
+found 51 npc.4 errors (npc 0.08 um from a gate, against 0.09 um) in the sense amplifier, which
+neither sign-off deck reports. The trim changes no extracted capacitance.
+
+``signoff extract signoff/hinread_column.toml
 hinread_column`` writes ``build/extracted/hinread_column.spice``, and the estimated wire loads of the
 schematic are gone because this netlist carries the real wiring.
 
 .. list-table:: Wiring capacitance in the extracted column, all capacitors on the net
    (``python3 layout/neighbours.py --totals build/extracted/hinread_column.spice`` after run
-   ``lay_check``), against the schematic's estimate before the column was drawn
+   ``h1_lay_check``), against the schematic's estimate before the column was drawn
    :header-rows: 1
 
    * - Net
