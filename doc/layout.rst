@@ -101,15 +101,17 @@ error, LVS matches all 165 devices (35 of them pfet_01v8_hvt) and the capacitanc
 passes.
 
 The sign-off's KLayout deck (``sky130A_mr.drc``) checks hvtp only for width and spacing, and it has
-no rule for the spacing of npc to a gate. The kit's other KLayout deck, ``sky130A.lydrc``, has both,
-so it was also run on the GDS with its front-end rules switched on (``FEOL = true``, one thread).
-It finds no error. Before the npc around the poly pads was trimmed to 0.1 um beyond the licon, it
-found 51 npc.4 errors (npc 0.08 um from a gate, against 0.09 um) in the sense amplifier, which
-neither sign-off deck reports. The trim changes no extracted capacitance.
+no rule for the spacing of npc to a gate. The kit's other KLayout deck, ``sky130A.lydrc``, has both.
+A copy of it with its front-end rules switched on (``FEOL = true``) and one thread, run as ``klayout
+-b -rd input=GDS -rd report=FILE -r COPY``, finds no error in the column. Before the npc around the
+poly pads was trimmed to 0.1 um beyond the licon, it found 51 npc.4 errors (npc 0.08 um from a
+gate, against 0.09 um) in the sense amplifier, which neither sign-off deck reports. The trim changes
+no extracted capacitance. ``tests/test_layout_thresholds.py`` builds the column and checks that the
+gates under hvtp are the 35 hvt devices of the netlists, with the enclosure and spacings given above.
 
-``signoff extract signoff/hinread_column.toml
-hinread_column`` writes ``build/extracted/hinread_column.spice``, and the estimated wire loads of the
-schematic are gone because this netlist carries the real wiring.
+``signoff extract signoff/hinread_column.toml hinread_column`` writes
+``build/extracted/hinread_column.spice``, and the estimated wire loads of the schematic are gone
+because this netlist carries the real wiring.
 
 .. list-table:: Wiring capacitance in the extracted column, all capacitors on the net
    (``python3 layout/neighbours.py --totals build/extracted/hinread_column.spice`` after run
