@@ -126,12 +126,13 @@ def gate_loads(rows):
 def circuit(rows):
     pins_d = " ".join(f"d{bit}" for bit in range(gen_benches.BITS))
     registered = " ".join(f"dr{bit}" for bit in range(gen_benches.BITS))
-    lines = ["* control, decoder, reference and bias of the macro",
-             f"xctrl clk en we a0 a1 a2 a3 {pins_d} ar0 ar1 ar2 ar3 {registered} pre_b tail eq lat rdp wrp wde "
-             "vdd 0 hinread_control",
+    lines = ["* control, decoder, reference and bias of the macro; the ladder and bias sleep on the control's",
+             "* SLEEP_IDLE",
+             f"xctrl clk en we a0 a1 a2 a3 {pins_d} sleep ret ar0 ar1 ar2 ar3 {registered} pre_b tail eq lat rdp wrp "
+             "wde sleep_idle ret_idle vdd 0 hinread_control",
              f"xdec ar0 ar1 ar2 ar3 rdp wrp {ports('rwl')} {ports('wwl')} vdd 0 hinread_rowdec",
-             "xladder ref0 ref1 ref2 sleep pre_b vref vdd 0 hinread_ladder",
-             "xbias sleep vbn vbc vdd 0 hinread_bias", "",
+             "xladder ref0 ref1 ref2 sleep_idle pre_b vref vdd 0 hinread_ladder",
+             "xbias sleep_idle vbn vbc vdd 0 hinread_bias", "",
              "* column under test, with its write driver and output latch",
              f"xcol {ports('rwl')} {ports('wwl')} wbl wblb pre_b tail eq lat vref vbn vbc outp outn vdd vdd 0 "
              "hinread_column",

@@ -265,13 +265,14 @@ def bench_node(port):
 def circuit(rows, ports):
     pins_d = " ".join(f"d{bit}" for bit in range(BITS))
     registered = " ".join(f"dr{bit}" for bit in range(BITS))
-    lines = ["* control, decoder, reference and bias of the macro",
-             f"xctrl clk en we a0 a1 a2 a3 {pins_d} ar0 ar1 ar2 ar3 {registered} pre_b tail eq lat rdp wrp wde "
-             "vdd 0 hinread_control",
+    lines = ["* control, decoder, reference and bias of the macro; the ladder and bias sleep on the control's",
+             "* SLEEP_IDLE",
+             f"xctrl clk en we a0 a1 a2 a3 {pins_d} sleep ret ar0 ar1 ar2 ar3 {registered} pre_b tail eq lat rdp wrp "
+             "wde sleep_idle ret_idle vdd 0 hinread_control",
              f"xdec ar0 ar1 ar2 ar3 rdp wrp {gen_column_bench.ports('rwl')} {gen_column_bench.ports('wwl')} vdd 0 "
              "hinread_rowdec",
-             "xladder ref0 ref1 ref2 sleep pre_b vref vdd 0 hinread_ladder",
-             "xbias sleep vbn vbc vdd 0 hinread_bias", "",
+             "xladder ref0 ref1 ref2 sleep_idle pre_b vref vdd 0 hinread_ladder",
+             "xbias sleep_idle vbn vbc vdd 0 hinread_bias", "",
              "* three drawn columns, bits 0 to 2, with the victim in the middle",
              f"xrow {' '.join(bench_node(port) for port in row_ports(ports))} {ROW}"]
     for bit in SIDE_BITS.values():
