@@ -25,7 +25,7 @@ no gate capacitance, so every PMOS that can be off in SLEEP is now hvt:
 The precharge device, the sense latch's reset and cross-coupled PMOS, the ladder's tap and plate
 switches and the lvt mirror stay as they were, because they are on in SLEEP or have no voltage
 across them. Where an hvt device sits on the read path it was widened by 1.5 (line drivers, wordline
-drivers, the access flop's output stack, the Q driver and the sense amplifier's output inverters),
+drivers, the access flop's output stack and the Q driver),
 and the delay line's first chain was shortened, as ``doc/timing.rst`` shows edge by edge.
 
 The clock is gated at its input in SLEEP and RET, with the internal clock held high so every

@@ -70,10 +70,10 @@ Xreset_ln low_n LAT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0
 Xreset_fp fall_p LAT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xreset_fn fall_n LAT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output inverters, both low at reset, sized for the output latch input; hvt PMOS, off between reads,
-* 1.5 times the width so OUTP rises as fast as it did with pfet_01v8
+* output inverters, both low at reset, sized for the output latch input; hvt PMOS, off between reads.
+* A 2.52 um PMOS gave no faster Q at ss, because it loads the latch's own nodes as much as it helps.
 Xoutp_n OUTP low_p VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xoutp_p OUTP low_p VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xoutp_p OUTP low_p VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xoutn_n OUTN low_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xoutn_p OUTN low_n VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xoutn_p OUTN low_n VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends hinread_senseamp

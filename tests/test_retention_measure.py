@@ -22,7 +22,7 @@ def pulse(time, start, stop):
     return ramp(time, start - 25e-12, start + 25e-12, 0, VDD) - ramp(time, stop - 25e-12, stop + 25e-12, 0, VDD)
 
 
-def synthetic(wrong_wake_reads=0, held_wordline=False, early_wde=False, moved_q=False):
+def synthetic(wrong_wake_reads=0, held_wordline=False, early_wde=False, moved_q=False, settling_q=False):
     """Waveforms of a retention run that behaves as the arguments say."""
     schedule, marks = gen_benches.retention_schedule()
     time = numpy.arange(0, schedule.stop + 1e-12, STEP)
@@ -34,6 +34,9 @@ def synthetic(wrong_wake_reads=0, held_wordline=False, early_wde=False, moved_q=
     for when, *_, level in [entry for entry in schedule.settings]:
         ret = numpy.where(time >= when, level * VDD, ret)
     wake_reads = 0
+    if settling_q:
+        # the output latches leave the operating point during the first cycle
+        outputs[3] = ramp(time, 12e-9, 14e-9, VDD, 0)
     for index, cycle in enumerate(schedule.cycles):
         if cycle.kind == "wait":
             continue
@@ -99,6 +102,10 @@ def test_no_right_read_puts_the_wake_past_the_wait():
 def test_a_wordline_or_a_moving_q_in_retention_is_an_error():
     assert report(held_wordline=True)["errors"] >= 1
     assert report(moved_q=True)["errors"] >= 1
+
+
+def test_q_settling_in_the_first_cycle_is_not_an_error():
+    assert report(settling_q=True)["errors"] == 0
 
 
 def test_wde_falling_before_wwl_is_negative():

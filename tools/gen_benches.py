@@ -409,7 +409,8 @@ def retention_schedule():
 
 def retention_deck():
     schedule, marks = retention_schedule()
-    start, stop = schedule.clock_rise(RETENTION_SKIP), schedule.clock_rise(RETENTION_HOLD)
+    # the window closes before RET falls, 10 ns ahead of the first wait, and VDDA starts to recharge
+    start, stop = schedule.clock_rise(RETENTION_SKIP), schedule.clock_rise(RETENTION_HOLD) - 12e-9
     nodes = " ".join(f"v({node})" for node in retention_saves())
     lines = ["hinread retention: held data, blocked accesses, wake and RET during a write and a read", HEADER,
              "* RET is high from the start. VDDA takes tens of microseconds to fall to its level through the",

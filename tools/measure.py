@@ -214,9 +214,11 @@ def _wrong_bits(levels, data, vdd):
 def retention_figures(signals, schedule, marks):
     """Errors, wake time, VDDA and the entry write's WDE margin of one run of the retention bench.
 
-    Reads after each wait are judged like the macro's. A held access counts an error for any wordline
-    that rises in its cycle and for any Q that moves. Wake reads are not judged: the first of them from
-    which every later read is right sets the wake time, counted from the fall of RET."""
+    Reads after each wait are judged like the macro's. A held cycle counts an error for any wordline
+    that rises in it and for any Q that does not hold the last read's data; before the first read,
+    Q must keep the level it has at the end of the first cycle, since the output latches start from the
+    operating point. Wake reads are not judged: the first of them from which every later read is right
+    sets the wake time, counted from the fall of RET."""
     time = vector(signals, "time")
     supply = vector(signals, "vdd")
     clock = vector(signals, "clk")
@@ -231,7 +233,7 @@ def retention_figures(signals, schedule, marks):
         raise MeasureError("the schedule has no wake reads")
     # the first read after the wait closes the wake
     closing = next(index for index in range(wake_reads[-1], len(schedule.cycles)) if schedule.cycles[index].kind == "read")
-    held_q = None
+    held_q, last_read = None, None
     for index, cycle in enumerate(schedule.cycles):
         if cycle.kind == "wait":
             continue
@@ -243,17 +245,20 @@ def retention_figures(signals, schedule, marks):
             raise MeasureError(f"cycle {index}: no clock edge")
         settled = stop - 1e-9
         if cycle.kind.startswith("held"):
-            if held_q is None:
-                held_q = _levels(signals, edge)
             span = (time >= edge) & (time <= stop)
             figures["errors"] += sum(int(numpy.max(line[span]) > vdd / 2) for line in lines)
             now = _levels(signals, settled)
-            figures["errors"] += sum(abs(a - b) > 0.1 * vdd for a, b in zip(now, held_q))
+            if last_read is not None:
+                figures["errors"] += _wrong_bits(now, last_read, vdd)
+            elif held_q is None:
+                held_q = now
+            else:
+                figures["errors"] += sum(abs(a - b) > 0.1 * vdd for a, b in zip(now, held_q))
             continue
-        held_q = None
         if cycle.kind not in ("read", "wake_read"):
             continue
         wrong = _wrong_bits(_levels(signals, settled), cycle.data, vdd)
+        last_read = cycle.data
         if cycle.kind == "read":
             figures["errors"] += wrong
         if cycle.kind == "wake_read" or index == closing:
