@@ -194,3 +194,47 @@ the testbench on a scratch copy with a short tau_ref, not kept). The counter is 
 number, reading the first fields and dropping the rest, and a repeated figure silently took the last
 value. A line must now hold exactly its fields, a figure may appear once, and a missing figure is
 named in the error.
+
+Standby and retention
+---------------------
+
+**Access time lost to the hvt devices.** With every PMOS that is off in SLEEP drawn hvt and the
+drivers 1.5 times wider, a read at ss took 5.21 ns against 4.70 ns before (timing bench, runs
+hvt_timing_ss and base_timing_ss). Most of it was the delay line's first chain and the predrivers,
+whose wider hvt PMOS only loaded the stage before them. The predriver's PMOS went back to 2 um with a
+1.5 um NMOS, and the chain to three inverters, which gave 4.88 ns (run hvt4_timing_ss).
+
+**Retention bench started with every cell at its trip point.** The first retention bench started in
+RET with the cells set by .nodeset. The operating point of the macro with VDDA on the bleed and clamp
+alone took about four minutes of gmin stepping, which drops node sets, and settled with all 256 Q
+nodes at 0.44 V and 426 uA from the supply (run hvt_retention_tt). The split standby bench at ff did
+the same with the header on (0.68 V, run r3_leakage_split_ff). Both benches now hold Q by .ic at the
+array's own supply, and the retention bench starts VDDA by .ic at its level.
+
+**Retention current taken across the wake.** The first retention bench averaged its current up to
+the clock edge after RET fell, so the recharge of VDDA through the header gave 14.6 uA at ff (run
+r5_retention_ff). The window now closes before RET falls.
+
+**Q settling from the operating point counted as errors.** The output latches leave their operating
+point during the first cycle, and the first bench counted every later held cycle against Q at that
+cycle's edge, 64 errors at ff with every read right (run r5_retention_ff). Q is now held against the
+last read's data, and against its level at the end of the first cycle before any read.
+
+**Deck parameters that ngspice does not read.** A .nodeset line with a {vdd} value became an
+ngspice syntax error, and a .param expression on temp stopped the retention bench before it ran
+(runs hvt_leakage_ff and r3_retention_ff). High cells are given the supply through .ic, which does
+read parameters, and the retention level is chosen by supply alone.
+
+**First bleed drew too much when hot.** A single pfet_01v8 of 0.42 by 8 um drew 5.0 nA at ss but
+292 nA at ff, because it is subthreshold when cold (runs ret_final_retention_level_ss and _ff). A
+stack of twelve long lvt PMOS draws 5.1 nA at ss and 55 nA at ff (doc/retention.rst).
+
+**A long placeholder bleed stopped ngspice at ss.** An nfet_01v8 of 20 um length fails the model's
+own parameter check (negative Eta0) at ss and -20 C, and ngspice stops with a fatal error (scratch
+device deck, not kept). No device in the macro is longer than 16 um.
+
+**Cheaper column bench that hung.** A column bench that sets the cells through a bench-driven write
+port took 0.61 of the old run's CPU at tt, but mismatch samples 4 and 6 at sf failed every operating
+point method and ran in ngspice's transient operating point for over 30 minutes, where the old deck
+with the same draws converges (runs h1_port_column_mismatch and h1_old_column_mismatch_sf). The old
+deck stays, and its cost stays in the CPU budget.
