@@ -9,16 +9,22 @@ window, and a StrongARM latch. The ladder code is a pin, so the same path that r
 screens read margin on every column in production test.
 
 ```
- CLK EN WE A[3:0] D[15:0]                      REF[2:0]   SLEEP
-   |   |  |    |     |                             |         |
- +-v---v--v----v-----v--------+        +-----------v---------v-----+
- | control: input registers,  |        | ladder (45 x 4 kohm) and  |
- | one-shot, delay chains     |        | 8:1 mux -> VREF (decap)   |
- | PRE_B TAIL EQ LAT RDP WRP  |        | bias -> VBN, VBC          |
- | WDE                        |        |                           |
- +--+--------------+----------+        +-------------+-------------+
-    | A, RDP, WRP  | PRE_B TAIL EQ LAT WDE, D        | VREF VBN VBC
- +--v----------+ +-v-------------------------------- v-------------+
+ CLK EN WE A[3:0] D[15:0] SLEEP RET             REF[2:0]
+   |   |  |    |     |      |    |                 |
+ +-v---v--v----v-----v------v----v--+     +--------v------------------+
+ | control: input registers, clock  |     | ladder (45 x 4 kohm) and  |
+ | gate, one-shot, delay chains     |---->| 8:1 mux -> VREF (decap)   |
+ | PRE_B TAIL EQ LAT RDP WRP WDE    |     | bias -> VBN, VBC          |
+ | SLEEP_IDLE RET_IDLE              |     +--------------+------------+
+ +--+--------------+-------------+--+                    | VREF VBN VBC
+    | A, RDP, WRP  |             | RET_IDLE              |
+    |              |     +-------v--------------------+  |
+    |              |     | retention: header, clamp,  |  |
+    |              |     | bleed; VDD -> VDDA         |  |
+    |              |     +-------+--------------------+  |
+    |              | PRE_B TAIL  | VDDA                  |
+    |              | EQ LAT WDE D|                       |
+ +--v----------+ +-v-------------v-----------------------v--------+
  | row decoder | | 16 x column: 16 bitcells on RBL, WBL, WBLB,    |
  | 2 x 2:4 pre,|=| RBL precharge, sense amplifier (pair + latch), |
  | NAND3, INV  | | write driver, output latch and Q driver        |
@@ -81,20 +87,25 @@ pair integrates RBL - VREF onto its output. LAT fires the StrongARM latch and th
 latch passes the decision to Q, where it stays until the next read. A write lowers WBL or WBLB
 through the write drivers (WDE) before the addressed WWL rises, and WWL falls before WDE does.
 
-Four details matter to a user of the macro:
+Five details matter to a user of the macro:
 
 - TAIL switches a foot device under each tail source; the tail's source and cascode gates stay on
   the bias lines VBN and VBC, so a read does not charge and dump 16 gates from either line.
 - About 1 uA of tail current stays on in every sense amplifier between reads (1.05 uA at tt from
   `tools/tail_op.py`, 16 uA in all), so that the pair's common source and mirror do not pull a
   released RBL down when TAIL rises. SLEEP turns it off with the rest of the bias.
+- SLEEP and RET are not registered. Either one blocks the next access at once, and gates the clock,
+  the reference, the bias and (RET alone) the array's header once the running access has finished.
+  In SLEEP the macro draws 0.04 uA at ff, 1.98 V and 85 C with CLK running (doc/standby.rst). RET
+  also lowers the array's supply VDDA to one diode drop below VDD (doc/retention.rst). Hold EN low
+  while setting either, and wait 2 us after the later of the two falls before the next access.
 - VREF is decoupled to a plate that follows VDD while PRE_B is low and floats on a capacitor to VSS
   while sensing. VREF therefore tracks a supply step that arrives before a read, as the precharged
   RBL does. A step inside the sense window moves both VREF and a floating RBL through their
   capacitance to the supply, by different amounts, so the bounce bench sweeps such steps across the
   window and holds the margin through them (rows supply_step_function and supply_step_margin).
-- REF and SLEEP are not registered. After a fall of SLEEP or a change of REF, wait 2 us before the
-  next access. VREF settles on its 10 pF reference capacitor, slowest at code 7, whose tap has the
+- REF is not registered either. After a change of REF, or a fall of SLEEP or RET, wait 2 us before
+  the next access. VREF settles on its 10 pF reference capacitor, slowest at code 7, whose tap has the
   highest source resistance: it comes within a quarter step of its tap 1.41 us after REF steps from
   code 0 to 7 and 1.44 us after SLEEP falls at ss (reference bench, run ref_reference).
 
@@ -119,7 +130,9 @@ pending list):
 
     make test
 
-`.ci/run` installs the Python packages in `requirements.txt` into `build/venv` and calls `make test`.
+Both commands make their own set-up first: the Python environment in `build/venv` from
+`requirements.txt`, and the column's layout. `.ci/run` checks the tools and calls `make test`, and
+prints the CPU minutes that it used.
 
 ## Files
 
@@ -127,12 +140,12 @@ pending list):
 |---|---|
 | spice/ | one subcircuit a file; `hinread.spice` is the top level, typed out by `tools/gen_top.py` |
 | bench/ | ngspice decks (the whole-macro decks are typed out by `tools/gen_benches.py`, the column bench by `tools/gen_column_bench.py`) and the model and window command benches |
-| tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro and noise-margin measurements (`measure.py`, `snm.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`) |
+| tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro, retention and noise-margin measurements (`measure.py`, `snm.py`, `snm_tail.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`) |
 | tables/ | tables written by `tools/gmid_tables.py` (`make tables`) |
 | layout/ | the gdstk script of the drawn column, its picture and the abutted-column extraction |
 | crossings/ | configurations for the passives crossings, outside CI |
 | signoff/ | the two sign-off configurations (macro and drawn column), the locked limits and the pending list |
-| doc/ | sizing note, read timing, layout, column bench, crossings, standby current, design review, design failures, plots |
+| doc/ | sizing note, read timing, layout, column bench, crossings, standby current, retention, CPU by bench, design review, design failures, plots |
 | model/ | the real-number SystemVerilog model, its characterisation script and its Icarus testbenches |
 | rtl/ | the read-margin screen (test-mode sequencer) |
 | tb/ | the screen's self-checking testbench on the model and its reset test |
