@@ -83,9 +83,9 @@ def test_a_clean_run_has_no_errors_and_wakes_at_the_first_read():
 
 
 def test_wrong_wake_reads_move_the_wake_and_are_not_errors():
-    early, late = report(wrong_wake_reads=2), report(wrong_wake_reads=5)
+    early, late = report(wrong_wake_reads=1), report(wrong_wake_reads=3)
     assert early["errors"] == late["errors"] == 0
-    assert late["wake_ns"] - early["wake_ns"] == pytest.approx(3 * gen_benches.WAKE_READ_EVERY * 20, abs=0.5)
+    assert late["wake_ns"] - early["wake_ns"] == pytest.approx(2 * gen_benches.WAKE_READ_EVERY * 20, abs=0.5)
 
 
 def test_no_right_read_puts_the_wake_past_the_wait():

@@ -357,7 +357,7 @@ def leakage_deck():
 RETENTION_HOLD = 8           # held cycles at the start, the current averaged over the last five
 RETENTION_SKIP = 3
 WAKE_WAIT = 100              # 2 us of 20 ns cycles
-WAKE_READ_EVERY = 16         # a read every 320 ns while waking
+WAKE_READ_EVERY = 24         # a read every 480 ns while waking
 ENTRY_HOLD = 3               # held cycles after each RET that rises during an access
 WRITTEN = ((0, 0x0000), (1, ALL_ONES), (2, 0x3C3C), (3, 0xC3C3))
 ENTRY_WRITE = (4, 0xA5A5)
@@ -394,7 +394,6 @@ def retention_schedule():
     marks["after_write"] = len(cycles)
     cycles += [Cycle("wait")] * WAKE_WAIT
     cycles += [Cycle("read", word, data) for word, data in WRITTEN + (ENTRY_WRITE,)]
-    cycles += [Cycle("read", 15, stored(15))]
     marks["entry_read"] = len(cycles)
     cycles.append(Cycle("read", 1, ALL_ONES))
     cycles += held_cycles(ENTRY_HOLD, 2)
