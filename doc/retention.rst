@@ -244,10 +244,71 @@ The 30-sample run of the noise margin at all five corners took 561 CPU seconds (
 the planted fault's five level runs 158 CPU seconds. Most of the level bench's time is spent
 expanding the kit's subcircuits for 256 cells, which grows faster than the cell count.
 
+Entering and leaving retention
+------------------------------
+
+RET is a static pin, like SLEEP. In the control block (spice/hinread_control.spice) SLEEP or RET
+blocks the access requests ahead of the access flops at once, so the next clock edge starts
+nothing. The clock gate, the ladder, the bias and the retention block follow two copies, SLEEP_IDLE
+(SLEEP or RET) and RET_IDLE (RET alone), which rise only once the one-shot is idle and a delay stage
+later than the gated requests. A RET that rises during a write or a read therefore lets it finish,
+with WDE still falling after WWL, and Q keeps the read's data. In SLEEP and RET the internal clock
+is held high, so every register's master stays closed while CLK and the other pins toggle.
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - Mode
+     - SLEEP
+     - RET
+     - Access
+     - Array supply
+     - Wait before the next access
+   * - active
+     - 0
+     - 0
+     - yes
+     - VDD
+     - none
+   * - sleep
+     - 1
+     - 0
+     - none
+     - VDD
+     - 2 us after SLEEP falls
+   * - retention
+     - either
+     - 1
+     - none
+     - one diode drop below VDD
+     - 2 us after the later of SLEEP and RET falls
+
+SLEEP and RET should be set with EN low. An access already running when either rises completes.
+
+The whole-macro retention bench (``bench/retention.sp``, post ``tools/measure.py retention``) runs
+once a corner on the extracted column and carries every retention figure of the macro. It starts in
+RET with VDDA at the corner's level from the level bench, given by .ic and released once the
+operating point is found, and with every cell's Q at the checkerboard by .ic at that same level. It
+then holds RET for eight cycles with CLK at 20 MHz and EN, WE, A and D changing as for writes, reads
+and idle cycles, and averages the supply current from the fourth cycle until just before RET falls. After
+RET falls it waits 2 us with the clock stopped, reading a stored word every 480 ns, and reads again
+at 2.01 us. It writes four words, 0000, FFFF, 3C3C and C3C3, so every column holds both values,
+then writes A5A5 with RET rising 1 ns after that write's clock edge, holds three cycles, and waits
+2 us again. Every written word is read back, and a last read of FFFF has RET rising just after its
+LAT (1.6 ns after CLK at 1.98 V, 2.5 ns at 1.8 V and 3.7 ns at 1.62 V), followed by three held
+cycles in which Q must keep FFFF.
+
+Errors count every wrong bit of a read after a wait, every wordline that rises in a held cycle and
+every Q bit that leaves the last read's data there. The wake time is from RET falling to the first
+read from which every later read is right, so it is known to 480 ns.
+
+RETENTION_TABLE
+
 What was not run
 ----------------
 
-Everything here is on the schematic, with no wiring on VDDA. The block is not yet in the macro's
-top level, so no whole-macro bench has run with it, and the 2 us wait after RET falls was not
-simulated. The level was run at the five locked corners and at ff with 1.62 V, not at the other
-crossings.
+The level and noise-margin benches are on the schematic, with no wiring on VDDA; the whole-macro
+bench has the extracted column's wiring. The level was run at the five locked corners and at ff with
+1.62 V, not at the other crossings. The whole-macro bench starts VDDA at the lowest level of the
+three corners at 1.62 V (947 mV), because a deck parameter sees the supply and not the temperature,
+so at sf and fs VDDA starts up to 48 mV low and drifts up during the hold.
