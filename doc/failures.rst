@@ -238,3 +238,10 @@ port took 0.61 of the old run's CPU at tt, but mismatch samples 4 and 6 at sf fa
 point method and ran in ngspice's transient operating point for over 30 minutes, where the old deck
 with the same draws converges (runs h1_port_column_mismatch and h1_old_column_mismatch_sf). The old
 deck stays, and its cost stays in the CPU budget.
+
+**Pin edges read as supply current.** The first standby and retention benches averaged the supply
+current over windows that did not hold whole periods of the toggling pins, so the charge that the
+pins' edges couple onto the supply through the gates' overlap capacitance counted as current. The
+retention current came out at -11 nA at tt, -30 nA at ss and +19 nA at fs (runs r9_retention), where
+the leakage is a few nA. The pins now repeat a four-cycle pattern, and both benches average over
+whole periods of it, starting and ending 1 ns after a clock edge.

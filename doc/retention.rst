@@ -289,8 +289,12 @@ The whole-macro retention bench (``bench/retention.sp``, post ``tools/measure.py
 once a corner on the extracted column and carries every retention figure of the macro. It starts in
 RET with VDDA at the corner's level from the level bench, given by .ic and released once the
 operating point is found, and with every cell's Q at the checkerboard by .ic at that same level. It
-then holds RET for eight cycles with CLK at 20 MHz and EN, WE, A and D changing as for writes, reads
-and idle cycles, and averages the supply current from the fourth cycle until just before RET falls. After
+then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A and D changing in a four-cycle
+pattern of two writes, a read and an idle cycle. The supply current is averaged over one whole
+period of that pattern, from 1 ns after a clock edge to 1 ns after the edge four cycles later, so
+that the charge each pin edge couples onto the supply through the gates' overlap capacitance comes
+back inside the window. Such charge is tens of fC an edge, against a few fC a cycle of leakage, and
+a window of 4.4 cycles gave -11 nA at tt and +19 nA at fs (runs r9_retention, earlier window). After
 RET falls it waits 2 us with the clock stopped, reading a stored word every 480 ns, and reads again
 at 2.01 us. It writes four words, 0000, FFFF, 3C3C and C3C3, so every column holds both values,
 then writes A5A5 with RET rising 1 ns after that write's clock edge, holds three cycles, and waits

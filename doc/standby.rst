@@ -84,10 +84,12 @@ The standby bench
 ``bench/leakage.sp`` starts with SLEEP high, so its operating point already has the reference and
 the bias off and needs no wait for VREF to rise. Every cell's Q is set to the checkerboard by .ic at
 the array's own supply, which back-drives nothing because the header holds VDDA at VDD in SLEEP.
-CLK runs at 20 MHz and EN, WE, A and D change every cycle as for writes, reads and idle cycles,
-none of which may reach the array. The current is averaged over the last twelve cycles. It draws
-0.040 uA at ff and 0.064 uA at tt (run r3_leakage). The tt figure is the larger of the two and was
-not split by block.
+CLK runs at 20 MHz and EN, WE, A and D change in a four-cycle pattern of two writes, a read and an
+idle cycle, none of which may reach the array. The current is averaged over three whole periods of
+that pattern, from 1 ns after a clock edge to 1 ns after the edge twelve cycles later, with every pin
+at the same level at both ends. A pin's edge couples tens of fC onto the supply through the gates'
+overlap capacitance, so a window that ends with the pins elsewhere than where it started reads that
+charge as current. The macro draws LEAK_FF at ff and LEAK_TT at tt (run r10_leakage).
 
 Retention mode
 --------------

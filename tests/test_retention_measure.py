@@ -127,3 +127,21 @@ def test_a_run_with_no_wake_reads_fails():
 def test_retention_deck_matches_its_generator():
     assert (ROOT / "bench" / "retention.sp").read_text() == gen_benches.retention_deck()
     assert (ROOT / "bench" / "leakage.sp").read_text() == gen_benches.leakage_deck()
+
+
+def test_held_window_spans_whole_periods_and_returns_every_pin():
+    schedule = gen_benches.leakage_schedule()
+    start, stop = gen_benches.held_window(schedule, gen_benches.LEAKAGE_SKIP)
+    period = len(gen_benches.HELD)
+    first = gen_benches.LEAKAGE_SKIP
+    assert start == pytest.approx(schedule.clock_rise(first) + 1e-9)
+    assert (stop - start) == pytest.approx(3 * period * 20e-9)
+    levels = gen_benches.pin_levels(schedule)
+    assert levels[first] == levels[first + 3 * period]
+    assert len({tuple(sorted(level.items())) for level in levels[first:first + period]}) == period
+
+
+def test_held_window_needs_a_whole_period():
+    schedule = gen_benches.Schedule("short", 20e-9, tuple(gen_benches.held_cycles(3)), 11e-9)
+    with pytest.raises(ValueError, match="no whole period"):
+        gen_benches.held_window(schedule, 0)

@@ -294,15 +294,28 @@ def power_deck():
     return "\n".join(lines) + "\n"
 
 
+# Accesses that SLEEP or RET must block, four cycles that repeat: two writes of different data, a read
+# and an idle cycle, so that CLK, EN, WE, A and D all toggle
+HELD = (Cycle("held_write", 3, 0x1234), Cycle("held_read", 12), Cycle("held_write", 9, 0xEDCB), Cycle("held_idle"))
+
+
 def held_cycles(count, first=0):
-    """Accesses that SLEEP or RET must block: reads and writes of changing words, with idle cycles between,
-    so that CLK, EN, WE, A and D all toggle."""
-    kinds = ("held_write", "held_read", "held_idle", "held_read", "held_write")
-    cycles = []
-    for index in range(first, first + count):
-        word = (5 * index + 3) % WORDS
-        cycles.append(Cycle(kinds[index % len(kinds)], word, (0x1234 * (index + 1)) & ALL_ONES))
-    return cycles
+    return [HELD[index % len(HELD)] for index in range(first, first + count)]
+
+
+def held_window(schedule, first):
+    """Start and end of a current average over whole periods of the held pattern from cycle first.
+
+    Each pin's edges couple charge onto the supply through the gates' overlap capacitance, tens of fC
+    an edge, against a few fC a cycle of leakage. The window starts and ends 1 ns after a clock edge
+    with every pin at the same level, so what the edges put on the supply they take back inside it."""
+    periods = 0
+    while first + (periods + 1) * len(HELD) < len(schedule.cycles) and all(
+            schedule.cycles[index].kind.startswith("held") for index in range(first, first + (periods + 1) * len(HELD) + 1)):
+        periods += 1
+    if not periods:
+        raise ValueError("no whole period of held cycles after the start of the window")
+    return schedule.clock_rise(first) + 1e-9, schedule.clock_rise(first + periods * len(HELD)) + 1e-9
 
 
 def stored(word):
@@ -325,8 +338,8 @@ def cell_states(high):
     return lines
 
 
-# The standby current is averaged once the first held cycles have passed
-LEAKAGE_CYCLES = 16
+# The standby current is averaged over three periods of the held pattern, after the first
+LEAKAGE_CYCLES = 17
 LEAKAGE_SKIP = 4
 
 
@@ -337,7 +350,7 @@ def leakage_schedule():
 
 def leakage_deck():
     schedule = leakage_schedule()
-    start, stop = schedule.clock_rise(LEAKAGE_SKIP), schedule.stop
+    start, stop = held_window(schedule, LEAKAGE_SKIP)
     lines = ["hinread standby current in SLEEP", HEADER,
              "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
              "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
@@ -354,7 +367,7 @@ def leakage_deck():
 
 # Retention: the run starts in RET, so the operating point gives VDDA its settled level. Both waits
 # after RET falls are the datasheet's 2 us; reads inside the first one find the wake time.
-RETENTION_HOLD = 8           # held cycles at the start, the current averaged over the last five
+RETENTION_HOLD = 9           # held cycles at the start, the current averaged over one period of four
 RETENTION_SKIP = 3
 WAKE_WAIT = 100              # 2 us of 20 ns cycles
 WAKE_READ_EVERY = 24         # a read every 480 ns while waking
@@ -409,7 +422,9 @@ def retention_schedule():
 def retention_deck():
     schedule, marks = retention_schedule()
     # the window closes before RET falls, 10 ns ahead of the first wait, and VDDA starts to recharge
-    start, stop = schedule.clock_rise(RETENTION_SKIP), schedule.clock_rise(RETENTION_HOLD) - 12e-9
+    start, stop = held_window(schedule, RETENTION_SKIP)
+    if stop > schedule.settings[1][0]:
+        raise ValueError("the retention current window reaches past the fall of RET")
     nodes = " ".join(f"v({node})" for node in retention_saves())
     lines = ["hinread retention: held data, blocked accesses, wake and RET during a write and a read", HEADER,
              "* RET is high from the start. VDDA takes tens of microseconds to fall to its level through the",

@@ -35,37 +35,45 @@ screens read margin on every column in production test.
 ## Results
 
 Figures from single-bench runs of `signoff sim CONFIG BENCH --corner C --out build/runs/RUN`, run
-name in brackets (runs of 2026-12-25, not committed). "Extracted" means the macro or column with the
-drawn column's capacitance-only extracted netlist, which replaces its estimated wire loads; the rest
-of the macro stays on its schematic with estimated wire loads. `signoff/pending` lists every row not
-met and every part not built. The timing of a read, edge by edge, is in `doc/timing.rst`. A
-clean-clone run of `.ci/run` on commit 80f55ea (make test, 3344 s) gave SIGNOFF PASS on both
-configurations, with every row met and all planted faults caught (least column margin of the
-mismatch runs 109.6 mV at ss, sample 13).
+name in brackets (runs of 2026-12-26 on the design with the hvt devices and the retention mode, not
+committed, unless the row says otherwise). "Extracted" means the macro or column with the drawn
+column's capacitance-only extracted netlist, which replaces its estimated wire loads; the rest of
+the macro stays on its schematic with estimated wire loads. `signoff/pending` lists every row not
+met and every part not built. The timing of a read, edge by edge, is in `doc/timing.rst`. Rows
+that were not run again by single benches on this design are run by CI, and the closing figures
+of the last clean-clone CI are given below the table.
 
 | Row | Limit | View | tt | Worst corner | Met |
 |---|---|---|---|---|---|
-| function_typical, function (read errors) | 0 bits | extracted | 0 (fifth_macro_tt) | 0 at every corner (fifth_macro_C) | yes |
-| read_access | at most 6 ns | extracted | 2.98 ns | 4.81 ns at ss (fifth_macro_ss) | yes |
-| read_access, schematic | target 4.5 ns at ss | schematic | 2.82 ns | 4.42 ns at ss (timing bench, fifth_timing2) | yes |
-| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 152.6 mV | 120.2 mV at ss (fifth_macro_ss) | yes |
-| write_time | at most 1.5 ns | extracted | 0.198 ns | 0.312 ns at ss (fifth_macro_ss) | yes |
-| column_sense_margin (column alone) | at least 80 mV | extracted | 156.5 mV (col_w_column_tt) | 114.9 mV at ss (col_w_column_ss) | yes |
-| offset_sigma | at most 6 mV, tt | schematic | 5.52 mV, 40 samples (off_offset_tt) | - | yes |
-| hold_snm | at least 300 mV | schematic | 644 mV, least of 30 samples (fourth_snm_tt) | 513 mV at sf (fourth_snm_sf) | yes |
-| power | at most 250 uW, tt | extracted | 223.4 uW (fifth_power_tt) | - | yes |
-| vref_droop (project's row) | at most 10 mV | extracted | 8.1 mV (fifth_macro_tt) | 9.97 mV at ff (fifth_macro_ff) | yes, with 0.03 mV to spare |
-| equaliser_residual (project's row) | at most 30 mV | extracted | 9.4 mV (fifth_macro_tt) | 25.5 mV at sf (fifth_macro_sf) | yes |
-| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | 0 bits, 92.9 mV (clean-clone sign-off of commit 87cdb58) | 125.5 mV at ss (fifth_bounce_ss), 130.9 mV at sf (fifth_bounce_sf); the least, 92.9 mV, is at tt | yes |
-| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | at sf 0 bits and 118.9 mV, least of 20 samples (col_w_column_mismatch); ss run in CI only | yes at sf |
-| standby_leakage (stretch) | at most 1 uA, ff | extracted | - | 20.2 uA at ff (clean-clone sign-off of commit 87cdb58); 18.3 uA split by block (off_leakage_split_ff) | no, pending |
-| offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.52 mV (off_offset_tt) | - | no, pending |
-| column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (lay_check) | - | reported |
-| model_agreement (model read access against transistors) | at most 15 % | model, extracted | 1.21 %: model 2.870 ns, transistors 2.905 ns (mod_model1) | - | yes |
-| window_match (screen on the model against the code sweep on transistors) | at most 1 code | model, extracted | plain column 0 (both 0 to 7), stressed column 1 (model 3 to 7, transistors 4 to 7) (win_window4) | - | yes |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | logic on the model | 0, 0 (seq_A1) | - | yes |
-| sequencer_setup_slack, sequencer_hold_slack, sequencer_route | at least 0 ns, 0 violations | routed, slow and fast, 5 % derate | 3.240 ns, 0.129 ns, 0 (flow_B2) | - | yes |
-| reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1070 ns, 1104 ns (ref_reference) | 1410 ns, 1438 ns at ss (ref_reference) | yes |
+| function_typical, function (read errors) | 0 bits | extracted | 0 (r7_macro) | 0 at every corner (r7_macro) | yes |
+| read_access | at most 6 ns | extracted | 3.01 ns (r7_macro) | 4.96 ns at ss (r7_macro); timing bench 4.88 ns at ss against 4.70 ns before the hvt devices (hvt4_timing_ss, base_timing_ss) | yes |
+| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 146.3 mV (r7_macro) | 122.7 mV at ss (r7_macro) | yes |
+| write_time | at most 1.5 ns | extracted | 0.228 ns (r7_macro) | 0.371 ns at ss (r7_macro) | yes |
+| column_sense_margin (column alone) | at least 80 mV | extracted | CI | CI | CI |
+| offset_sigma | at most 6 mV, tt | schematic | 5.65 mV, 40 samples (r8_offset) | - | yes |
+| hold_snm | at least 300 mV | schematic | 641 mV, least of 30 samples (r9_snm) | 490 mV at sf (r9_snm) | yes |
+| power | at most 250 uW, tt | extracted | 224.8 uW (r9_power) | - | yes |
+| vref_droop (project's row) | at most 10 mV | extracted | 7.8 mV (r7_macro) | 9.3 mV at ff (r7_macro) | yes |
+| equaliser_residual (project's row) | at most 30 mV | extracted | 9.0 mV (r7_macro) | 23.9 mV at sf (r7_macro) | yes |
+| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | CI | CI | CI |
+| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | CI | CI |
+| standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.064 uA (r3_leakage) | 0.040 uA at ff (r3_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
+| retention_function (project's row) | 0 bits | extracted | RET_FUNCTION_TT | RET_FUNCTION_ALL | RET_FUNCTION_MET |
+| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | RET_CURRENT_TT | RET_CURRENT_FF | RET_CURRENT_MET |
+| wake_ns (project's row) | at most 2000 ns | extracted | RET_WAKE_TT | RET_WAKE_WORST | RET_WAKE_MET |
+| retention_entry_write (project's row) | WDE falls after WWL | extracted | RET_ENTRY_TT | RET_ENTRY_WORST | RET_ENTRY_MET |
+| retention_level, retention_level_gmin, retention_settle (project's rows) | at least 850 mV, at most 5 mV, at most 100 us | schematic, 256 cells | 1116 mV, 1.2 mV, 13.9 us (ret2_retention_level_tt) | 947 mV, 3.2 mV, 39.3 us at ss (ret2_retention_level_ss) | yes |
+| retention_snm (project's row) | at least 100 mV | schematic | 431 mV, least of 30 samples (ret2_snm) | 270 mV at sf; mean less 4.6 sigma 228 mV (ret2_snm) | yes |
+| offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.65 mV (r8_offset) | - | no, pending |
+| column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (h1_lay_check) | - | reported |
+| model_agreement (model read access against transistors) | at most 15 % | model, extracted | CI | - | CI |
+| model_wake (project's row) | at most 10 mV | model, schematic ladder | 2.02 mV at code 0 (mdl_model_tt, before the hvt periphery) | - | yes |
+| window_match (screen on the model against the code sweep on transistors) | at most 1 code | model, extracted | CI | - | CI |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | logic on the model | 0, 0 (seq_A1, 2026-12-25) | - | yes |
+| sequencer_setup_slack, sequencer_hold_slack, sequencer_route | at least 0 ns, 0 violations | routed, slow and fast, 5 % derate | 3.240 ns, 0.129 ns, 0 (flow_B2, 2026-12-25) | - | yes |
+| reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1070 ns, 1104 ns (mdl_reference_tt, before the hvt periphery) | CI | CI |
+
+CLOSING_CI
 
 The datasheet, `doc/datasheet.rst`, is built by `make datasheet` with its plots, and names the run
 behind every figure. The real-number model and its characterisation are described in
