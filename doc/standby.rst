@@ -3,7 +3,7 @@ Standby current
 
 In SLEEP the ladder, the bias lines and the tails are off, the clock is held at its input, and what
 the macro draws is the leakage of its cells and periphery. The specification's stretch row asks for
-at most 1 uA at ff, 1.98 V and 85 C. The macro drew about 18 uA there, and now draws 0.04 uA with
+at most 1 uA at ff, 1.98 V and 85 C. The macro drew about 18 uA there, and now draws 0.035 uA with
 CLK running at 20 MHz and every input toggling.
 
 Where the current went
@@ -73,7 +73,10 @@ The array's branch is the retention block's VDD pin, which feeds the cells throu
      - 18.27
      - 0.0398
 
-The before column is the split of the design before the hvt change, with CLK stopped. It was run on
+The after column was averaged over the bench's earlier window of twelve cycles, which did not hold
+whole periods of the toggling pins (see below), so each branch may carry a few nA of coupled charge
+from the pins' edges; it was not run again with the present window. The before column is the split
+of the design before the hvt change, with CLK stopped. It was run on
 2026-12-25 and is not repeated here because that design has no RET pin. The write drivers now hold
 the write bitlines through hvt pull-ups, and what is left in that branch is the leakage of the
 cells' write access devices, which the write drivers supply.
@@ -89,7 +92,7 @@ idle cycle, none of which may reach the array. The current is averaged over thre
 that pattern, from 1 ns after a clock edge to 1 ns after the edge twelve cycles later, with every pin
 at the same level at both ends. A pin's edge couples tens of fC onto the supply through the gates'
 overlap capacitance, so a window that ends with the pins elsewhere than where it started reads that
-charge as current. The macro draws LEAK_FF at ff and LEAK_TT at tt (run r10_leakage).
+charge as current. The macro draws 0.035 uA at ff and 0.0011 uA at tt (run r10_leakage).
 
 Retention mode
 --------------

@@ -15,9 +15,9 @@ screens read margin on every column in production test.
  | control: input registers, clock  |     | ladder (45 x 4 kohm) and  |
  | gate, one-shot, delay chains     |---->| 8:1 mux -> VREF (decap)   |
  | PRE_B TAIL EQ LAT RDP WRP WDE    |     | bias -> VBN, VBC          |
- | SLEEP_IDLE RET_IDLE              |     +--------------+------------+
+ | SLEEP_IDLE CI              |     +--------------+------------+
  +--+--------------+-------------+--+                    | VREF VBN VBC
-    | A, RDP, WRP  |             | RET_IDLE              |
+    | A, RDP, WRP  |             | CI              |
     |              |     +-------v--------------------+  |
     |              |     | retention: header, clamp,  |  |
     |              |     | bleed; VDD -> VDDA         |  |
@@ -57,11 +57,11 @@ of the last clean-clone CI are given below the table.
 | equaliser_residual (project's row) | at most 30 mV | extracted | 9.0 mV (r7_macro) | 23.9 mV at sf (r7_macro) | yes |
 | supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | CI | CI | CI |
 | column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | CI | CI |
-| standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.064 uA (r3_leakage) | 0.040 uA at ff (r3_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
-| retention_function (project's row) | 0 bits | extracted | RET_FUNCTION_TT | RET_FUNCTION_ALL | RET_FUNCTION_MET |
-| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | RET_CURRENT_TT | RET_CURRENT_FF | RET_CURRENT_MET |
-| wake_ns (project's row) | at most 2000 ns | extracted | RET_WAKE_TT | RET_WAKE_WORST | RET_WAKE_MET |
-| retention_entry_write (project's row) | WDE falls after WWL | extracted | RET_ENTRY_TT | RET_ENTRY_WORST | RET_ENTRY_MET |
+| standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.0011 uA (r10_leakage) | 0.035 uA at ff (r10_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
+| retention_function (project's row) | 0 bits | extracted | CI | CI | CI |
+| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | CI | CI | CI |
+| wake_ns (project's row) | at most 2000 ns | extracted | CI | CI | CI |
+| retention_entry_write (project's row) | WDE falls after WWL | extracted | CI | CI | CI |
 | retention_level, retention_level_gmin, retention_settle (project's rows) | at least 850 mV, at most 5 mV, at most 100 us | schematic, 256 cells | 1116 mV, 1.2 mV, 13.9 us (ret2_retention_level_tt) | 947 mV, 3.2 mV, 39.3 us at ss (ret2_retention_level_ss) | yes |
 | retention_snm (project's row) | at least 100 mV | schematic | 431 mV, least of 30 samples (ret2_snm) | 270 mV at sf; mean less 4.6 sigma 228 mV (ret2_snm) | yes |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.65 mV (r8_offset) | - | no, pending |
@@ -73,7 +73,9 @@ of the last clean-clone CI are given below the table.
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | at least 0 ns, 0 violations | routed, slow and fast, 5 % derate | 3.240 ns, 0.129 ns, 0 (flow_B2, 2026-12-25) | - | yes |
 | reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1070 ns, 1104 ns (mdl_reference_tt, before the hvt periphery) | CI | CI |
 
-CLOSING_CI
+Rows marked CI were not run by single benches on the present design. The retention rows' single
+runs gave 0 errors and a wake of 470 ns at tt, ss and fs (runs r9_retention), with a current window
+that has since been corrected (doc/failures.rst).
 
 The datasheet, `doc/datasheet.rst`, is built by `make datasheet` with its plots, and names the run
 behind every figure. The real-number model and its characterisation are described in
@@ -104,7 +106,7 @@ Five details matter to a user of the macro:
   released RBL down when TAIL rises. SLEEP turns it off with the rest of the bias.
 - SLEEP and RET are not registered. Either one blocks the next access at once, and gates the clock,
   the reference, the bias and (RET alone) the array's header once the running access has finished.
-  In SLEEP the macro draws 0.04 uA at ff, 1.98 V and 85 C with CLK running (doc/standby.rst). RET
+  In SLEEP the macro draws 0.035 uA at ff, 1.98 V and 85 C with CLK running (doc/standby.rst). RET
   also lowers the array's supply VDDA to one diode drop below VDD (doc/retention.rst). Hold EN low
   while setting either, and wait 2 us after the later of the two falls before the next access.
 - VREF is decoupled to a plate that follows VDD while PRE_B is low and floats on a capacitor to VSS
