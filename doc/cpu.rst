@@ -27,8 +27,8 @@ retention mode, as its log was read then.
      - 118
    * - macro
      - 5
-     - MACRO_RUN
-     - MACRO_CI
+     - 26.7 (r7_macro, five side by side)
+     - about 130
      - 109
    * - bounce
      - 5

@@ -306,7 +306,9 @@ Errors count every wrong bit of a read after a wait, every wordline that rises i
 every Q bit that leaves the last read's data there. The wake time is from RET falling to the first
 read from which every later read is right, so it is known to 480 ns.
 
-RETENTION_TABLE
+At tt, ss and fs the bench read every bit right, held every blocked cycle and woke within its
+first read, 470 ns after RET fell (runs r9_retention, with the current window before its
+correction). The figures at every corner come from the clean-clone CI and are in the README.
 
 What was not run
 ----------------
