@@ -49,14 +49,14 @@ of the last clean-clone CI are given below the table.
 | read_access | at most 6 ns | extracted | 3.01 ns (r7_macro) | 4.96 ns at ss (r7_macro); timing bench 4.88 ns at ss against 4.70 ns before the hvt devices (hvt4_timing_ss, base_timing_ss) | yes |
 | sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 146.3 mV (r7_macro) | 122.7 mV at ss (r7_macro) | yes |
 | write_time | at most 1.5 ns | extracted | 0.228 ns (r7_macro) | 0.371 ns at ss (r7_macro) | yes |
-| column_sense_margin (column alone) | at least 80 mV | extracted | CI | CI | CI |
+| column_sense_margin (column alone) | at least 80 mV | extracted | 133.3 mV (clean-clone CI of commit bda4ea0) | 124.9 mV at sf (same) | yes |
 | offset_sigma | at most 6 mV, tt | schematic | 5.65 mV, 40 samples (r8_offset) | - | yes |
 | hold_snm | at least 300 mV | schematic | 641 mV, least of 30 samples (r9_snm) | 490 mV at sf (r9_snm) | yes |
 | power | at most 250 uW, tt | extracted | 224.8 uW (r9_power) | - | yes |
 | vref_droop (project's row) | at most 10 mV | extracted | 7.8 mV (r7_macro) | 9.3 mV at ff (r7_macro) | yes |
 | equaliser_residual (project's row) | at most 30 mV | extracted | 9.0 mV (r7_macro) | 23.9 mV at sf (r7_macro) | yes |
 | supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | CI | CI | CI |
-| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | CI | CI |
+| column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | 0 bits, least 104.9 mV at ss sample 14 (clean-clone CI of commit bda4ea0) | yes |
 | standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.0011 uA (r10_leakage) | 0.035 uA at ff (r10_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
 | retention_function (project's row) | 0 bits | extracted | CI | CI | CI |
 | retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | CI | CI | CI |
