@@ -15,9 +15,9 @@ screens read margin on every column in production test.
  | control: input registers, clock  |     | ladder (45 x 4 kohm) and  |
  | gate, one-shot, delay chains     |---->| 8:1 mux -> VREF (decap)   |
  | PRE_B TAIL EQ LAT RDP WRP WDE    |     | bias -> VBN, VBC          |
- | SLEEP_IDLE CI              |     +--------------+------------+
+ | SLEEP_IDLE RET_IDLE              |     +--------------+------------+
  +--+--------------+-------------+--+                    | VREF VBN VBC
-    | A, RDP, WRP  |             | CI              |
+    | A, RDP, WRP  |             | RET_IDLE              |
     |              |     +-------v--------------------+  |
     |              |     | retention: header, clamp,  |  |
     |              |     | bleed; VDD -> VDDA         |  |
@@ -66,9 +66,9 @@ of the last clean-clone CI are given below the table.
 | retention_snm (project's row) | at least 100 mV | schematic | 431 mV, least of 30 samples (ret2_snm) | 270 mV at sf; mean less 4.6 sigma 228 mV (ret2_snm) | yes |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.65 mV (r8_offset) | - | no, pending |
 | column_area (stretch) | reported | drawn | 565.75 um2, 4.60 um by 122.99 um (h1_lay_check) | - | reported |
-| model_agreement (model read access against transistors) | at most 15 % | model, extracted | CI | - | CI |
-| model_wake (project's row) | at most 10 mV | model, schematic ladder | 2.02 mV at code 0 (mdl_model_tt, before the hvt periphery) | - | yes |
-| window_match (screen on the model against the code sweep on transistors) | at most 1 code | model, extracted | CI | - | CI |
+| model_agreement (model read access against transistors) | at most 15 % | model, extracted | 1.39 %: model 2.882 ns, transistors 2.922 ns (clean-clone CI of commit bda4ea0) | - | yes |
+| model_wake (project's row) | at most 10 mV | model, schematic ladder | 2.03 mV at code 0 (clean-clone CI of commit bda4ea0) | - | yes |
+| window_match (screen on the model against the code sweep on transistors) | at most 1 code | model, extracted | plain column 0 (both 0 to 7), stressed column 1 (model 3 to 7, transistors 4 to 7) (clean-clone CI of commit bda4ea0) | - | yes |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | logic on the model | 0, 0 (seq_A1, 2026-12-25) | - | yes |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | at least 0 ns, 0 violations | routed, slow and fast, 5 % derate | 3.240 ns, 0.129 ns, 0 (flow_B2, 2026-12-25) | - | yes |
 | reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1070 ns, 1104 ns (mdl_reference_tt, before the hvt periphery) | CI | CI |
