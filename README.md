@@ -55,13 +55,13 @@ of the last clean-clone CI are given below the table.
 | power | at most 250 uW, tt | extracted | 224.8 uW (r9_power) | - | yes |
 | vref_droop (project's row) | at most 10 mV | extracted | 7.8 mV (r7_macro) | 9.3 mV at ff (r7_macro) | yes |
 | equaliser_residual (project's row) | at most 30 mV | extracted | 9.0 mV (r7_macro) | 23.9 mV at sf (r7_macro) | yes |
-| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | CI | CI | CI |
+| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | 0 bits, 93.7 mV (clean-clone CI of commit bda4ea0) | 0 bits at every corner; the least margin, 93.7 mV, is at tt, then 125.1 mV at ss (clean-clone CI of commit bda4ea0) | yes |
 | column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | 0 bits, least 104.9 mV at ss sample 14 (clean-clone CI of commit bda4ea0) | yes |
 | standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.0011 uA (r10_leakage) | 0.035 uA at ff (r10_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
-| retention_function (project's row) | 0 bits | extracted | CI | CI | CI |
-| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | CI | CI | CI |
-| wake_ns (project's row) | at most 2000 ns | extracted | CI | CI | CI |
-| retention_entry_write (project's row) | WDE falls after WWL | extracted | CI | CI | CI |
+| retention_function (project's row) | 0 bits | extracted | 0 (clean-clone CI of commit bda4ea0) | 0 at tt, ss, ff and fs (clean-clone CI of commit bda4ea0); sf: SF_FUNC | SF_MET |
+| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | 0.0196 uA (clean-clone CI of commit bda4ea0) | 0.078 uA at ff; 0.0024 uA at ss, 0.044 uA at fs (clean-clone CI of commit bda4ea0) | yes |
+| wake_ns (project's row) | at most 2000 ns | extracted | 470 ns, the first read (clean-clone CI of commit bda4ea0) | 470 ns at tt, ss, ff and fs (clean-clone CI of commit bda4ea0); sf: SF_WAKE | SF_MET |
+| retention_entry_write (project's row) | WDE falls after WWL | extracted | 0.62 ns (clean-clone CI of commit bda4ea0) | least 0.40 ns at ff (clean-clone CI of commit bda4ea0) | yes |
 | retention_level, retention_level_gmin, retention_settle (project's rows) | at least 850 mV, at most 5 mV, at most 100 us | schematic, 256 cells | 1116 mV, 1.2 mV, 13.9 us (ret2_retention_level_tt) | 947 mV, 3.2 mV, 39.3 us at ss (ret2_retention_level_ss) | yes |
 | retention_snm (project's row) | at least 100 mV | schematic | 431 mV, least of 30 samples (ret2_snm) | 270 mV at sf; mean less 4.6 sigma 228 mV (ret2_snm) | yes |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.65 mV (r8_offset) | - | no, pending |
@@ -71,11 +71,10 @@ of the last clean-clone CI are given below the table.
 | window_match (screen on the model against the code sweep on transistors) | at most 1 code | model, extracted | plain column 0 (both 0 to 7), stressed column 1 (model 3 to 7, transistors 4 to 7) (clean-clone CI of commit bda4ea0) | - | yes |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | logic on the model | 0, 0 (seq_A1, 2026-12-25) | - | yes |
 | sequencer_setup_slack, sequencer_hold_slack, sequencer_route | at least 0 ns, 0 violations | routed, slow and fast, 5 % derate | 3.240 ns, 0.129 ns, 0 (flow_B2, 2026-12-25) | - | yes |
-| reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1070 ns, 1104 ns (mdl_reference_tt, before the hvt periphery) | CI | CI |
+| reference_settle_code, reference_settle_sleep (project's rows) | at most 2000 ns | schematic | 1104 ns, 1131 ns (clean-clone CI of commit bda4ea0) | 1262 ns, 1314 ns at ss (clean-clone CI of commit bda4ea0) | yes |
 
-Rows marked CI were not run by single benches on the present design. The retention rows' single
-runs gave 0 errors and a wake of 470 ns at tt, ss and fs (runs r9_retention), with a current window
-that has since been corrected (doc/failures.rst).
+Rows that name the clean-clone CI of commit bda4ea0 come from the run of `.ci/run` on a fresh
+clone of that commit with an empty HOME, which ran every bench at every corner of its rows.
 
 The datasheet, `doc/datasheet.rst`, is built by `make datasheet` with its plots, and names the run
 behind every figure. The real-number model and its characterisation are described in
