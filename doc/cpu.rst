@@ -37,8 +37,9 @@ retention mode, as its log was read then.
      - 30
    * - retention
      - 5
-     - 11.2 at ff (r5_retention_ff), before the last trim of its reads
-     - about 50
+     - 11.2 at ff (r5_retention_ff), before the last trim of its reads; the sf run took over
+       24 minutes in two runs, one of them in the clean-clone CI of commit bda4ea0
+     - 60 to 80
      - -
    * - retention_level
      - 5
