@@ -58,9 +58,9 @@ of the last clean-clone CI are given below the table.
 | supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | 0 bits, 93.7 mV (clean-clone CI of commit bda4ea0) | 0 bits at every corner; the least margin, 93.7 mV, is at tt, then 125.1 mV at ss (clean-clone CI of commit bda4ea0) | yes |
 | column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | 0 bits, least 104.9 mV at ss sample 14 (clean-clone CI of commit bda4ea0) | yes |
 | standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.0011 uA (r10_leakage) | 0.035 uA at ff (r10_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
-| retention_function (project's row) | 0 bits | extracted | 0 (clean-clone CI of commit bda4ea0) | 0 at tt, ss, ff and fs (clean-clone CI of commit bda4ea0); sf: SF_FUNC | SF_MET |
+| retention_function (project's row) | 0 bits | extracted | 0 (clean-clone CI of commit bda4ea0) | 0 at every corner (clean-clone CI of commit bda4ea0) | yes |
 | retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | 0.0196 uA (clean-clone CI of commit bda4ea0) | 0.078 uA at ff; 0.0024 uA at ss, 0.044 uA at fs (clean-clone CI of commit bda4ea0) | yes |
-| wake_ns (project's row) | at most 2000 ns | extracted | 470 ns, the first read (clean-clone CI of commit bda4ea0) | 470 ns at tt, ss, ff and fs (clean-clone CI of commit bda4ea0); sf: SF_WAKE | SF_MET |
+| wake_ns (project's row) | at most 2000 ns | extracted | 470 ns, the first read (clean-clone CI of commit bda4ea0) | 470 ns at every corner (clean-clone CI of commit bda4ea0) | yes |
 | retention_entry_write (project's row) | WDE falls after WWL | extracted | 0.62 ns (clean-clone CI of commit bda4ea0) | least 0.40 ns at ff (clean-clone CI of commit bda4ea0) | yes |
 | retention_level, retention_level_gmin, retention_settle (project's rows) | at least 850 mV, at most 5 mV, at most 100 us | schematic, 256 cells | 1116 mV, 1.2 mV, 13.9 us (ret2_retention_level_tt) | 947 mV, 3.2 mV, 39.3 us at ss (ret2_retention_level_ss) | yes |
 | retention_snm (project's row) | at least 100 mV | schematic | 431 mV, least of 30 samples (ret2_snm) | 270 mV at sf; mean less 4.6 sigma 228 mV (ret2_snm) | yes |
