@@ -98,8 +98,9 @@ its mismatch samples at sf never found an operating point (doc/failures.rst), so
 What would reach the budget
 ---------------------------
 
-The total stays over the 200 to 250 CPU minutes that a 2-core machine allows (signoff/pending,
-ci_time). The largest items are the column configuration and the five whole-macro corners, and
+The clean-clone CI of commit bda4ea0 used 478 CPU minutes and took 5855 s on 8 cores, against about
+310 CPU minutes before. The total stays far over the 200 to 250 CPU minutes that a 2-core machine
+allows (signoff/pending, ci_time). The largest items are the column configuration and the five whole-macro corners, and
 neither can lose a corner, sample or pattern. What would close the gap, in order of size:
 
 - The column bench with the bench-driven write port, once its two hung samples find an operating
