@@ -63,7 +63,8 @@ xwrite_req EN_B WE_B WRITE_D VDD VSS hinread_nor2
 xread_reg READ_D CLOCK RESET READ VDD VSS hinread_dffr
 xwrite_reg WRITE_D CLOCK RESET WRITE VDD VSS hinread_dffr
 
-* Start of the delay line. Three hvt inverters put TAP0 about 1 ns after TAIL at ss.
+* Start of the delay line. With three hvt inverters PRE_B rises 1.15 ns after TAIL at ss, against
+* 1.19 ns with the seven faster ones before (timing bench, runs hvt4_timing_ss and base_timing_ss).
 xgo_or READ WRITE GO_B VDD VSS hinread_nor2
 xgo1 GO_B GO1 VDD VSS hinread_inv
 xgo2 GO1 GO2 VDD VSS hinread_inv
