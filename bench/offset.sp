@@ -138,5 +138,6 @@ let latch_offset_mv = 1000 * (low + high) / 2 / gain
 print gain common_mode
 print offset_mv
 print latch_offset_mv
+rusage all
 .endc
 .end

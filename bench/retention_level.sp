@@ -118,5 +118,6 @@ echo "array_full_na = $&array_full_na"
 echo "header_na = $&header_na"
 echo "supply_na = $&supply_na"
 echo "held_errors = $&held_errors"
+rusage all
 .endc
 .end

@@ -44,5 +44,6 @@ set level = $&level
 alter v_cell dc = $level
 dc v_in 0 $level 2m
 wrdata snm.txt v(outa) v(outb)
+rusage all
 .endc
 .end

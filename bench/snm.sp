@@ -14,5 +14,6 @@ xb in outb vdda wl vdda 0 hinread_halfcell
 .control
 run
 wrdata snm.txt v(outa) v(outb)
+rusage all
 .endc
 .end
