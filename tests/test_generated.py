@@ -7,6 +7,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import gen_benches  # noqa: E402
 import gen_rowdec  # noqa: E402
 import gen_top  # noqa: E402
+import measure  # noqa: E402
 
 
 def test_committed_netlists_match_their_generators():
@@ -34,4 +35,23 @@ def test_macro_schedule_reads_back_everything_it_writes():
         elif cycle.kind == "read":
             assert stored[cycle.address] == cycle.data
     assert len(stored) == gen_benches.WORDS
-    assert sum(cycle.kind == "read" for cycle in schedule.cycles) == 34
+    assert sum(cycle.kind == "read" for cycle in schedule.cycles) == 34 + gen_benches.DROOP_READS + 10
+
+
+def test_macro_schedule_reads_the_zeros_word_back_to_back():
+    kinds = [(cycle.kind, cycle.data) for cycle in gen_benches.macro_schedule().cycles]
+    run = [("read", 0)] * gen_benches.DROOP_READS
+    assert any(kinds[index:index + len(run)] == run for index in range(len(kinds)))
+
+
+def test_macro_schedule_keeps_the_steps_off_the_unstepped_reads():
+    schedule = gen_benches.macro_schedule()
+    reads = [index for index, cycle in enumerate(schedule.cycles) if cycle.kind == "read"]
+    stepped = [index for index in reads if measure.stepped(schedule, index)]
+    # the locked pattern and the zeros run come first, and every read after them is stepped
+    assert stepped == reads[-11:]
+    levels = [level for _, level in schedule.supply_steps]
+    assert levels == [1, 0] * (1 + len(gen_benches.WINDOW_STEPS))
+    offsets = sorted({round((when - schedule.clock_rise(index)) * 1e10) for when, _ in schedule.supply_steps
+                      for index in stepped if 0 <= when - schedule.clock_rise(index) < 5e-9})
+    assert offsets == [round(offset * 1e10) for offset in gen_benches.WINDOW_STEPS]

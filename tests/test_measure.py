@@ -20,12 +20,23 @@ def ramp(time, start, stop, low, high):
     return numpy.clip(low + (high - low) * (time - start) / (stop - start), min(low, high), max(low, high))
 
 
-def synthetic(cycles, slow_last=False, stuck_bit=None, equalised_difference=0.0):
-    """Waveforms of a macro that behaves exactly as the figures below say."""
+def synthetic(cycles, slow_last=False, stuck_bit=None, equalised_difference=0.0, stepped=()):
+    """Waveforms of a macro that behaves exactly as the figures below say.
+
+    The supply rises by 180 mV from 1.2 to 3.0 ns after the clock edge of each cycle in stepped, so
+    the ideal tap at LAT is 164 mV above VREF there."""
     schedule = Schedule("test", 20e-9, tuple(cycles), 10e-9)
+    steps = []
+    for index in stepped:
+        steps += [(schedule.clock_rise(index) + 1.2e-9, 1), (schedule.clock_rise(index) + 3.0e-9, 0)]
+    schedule = Schedule("test", 20e-9, tuple(cycles), 10e-9, supply_steps=tuple(steps))
     time = numpy.arange(0, schedule.stop + 1e-12, STEP)
     flat = numpy.zeros_like(time)
-    signals = {"time": time, "v(vdd)": flat + VDD, "v(xmacro.vref)": flat + 1.656}
+    supply = flat + VDD
+    for index in stepped:
+        edge = schedule.clock_rise(index)
+        supply += ramp(time, edge + 1.2e-9, edge + 1.3e-9, 0, 0.18) - ramp(time, edge + 3.0e-9, edge + 3.1e-9, 0, 0.18)
+    signals = {"time": time, "v(vdd)": supply, "v(xmacro.vref)": flat + 1.656}
     clock, latch, enable, equaliser = flat.copy(), flat.copy(), flat.copy(), flat + VDD
     residual = flat.copy()
     wordlines = {f"v(xmacro.{kind}wl{row})": flat.copy() for kind in "rw" for row in range(16)}
@@ -225,3 +236,77 @@ def test_vref_droop_is_the_largest_fall_below_the_tap():
     lines = measure.report(measure.macro_figures(signals, schedule))
     assert "vref_droop_mv = 20.0000" in lines
     assert "vref_error_mv = -20.0000" in lines
+
+
+STEPPED = CYCLES + [Cycle("idle"), Cycle("read", 0, 0x5555)]
+
+
+def test_stepped_read_stays_out_of_the_locked_figures():
+    plain = measure.macro_figures(*reversed(synthetic(STEPPED)))
+    schedule, signals = synthetic(STEPPED, stepped=[4])
+    # VREF far below the tap in the stepped read alone
+    window = (signals["time"] > schedule.clock_rise(4)) & (signals["time"] < schedule.clock_rise(4) + 10e-9)
+    signals["v(xmacro.vref)"] = numpy.where(window, 1.5, signals["v(xmacro.vref)"])
+    figures = measure.macro_figures(signals, schedule)
+    assert figures["reads"] == 2 and figures["step"]["reads"] == 1
+    assert figures["vref_error_mv"] == pytest.approx(plain["vref_error_mv"][:2], abs=0.01)
+    lines = measure.report(figures)
+    assert "vref_droop_mv = -16.0000" in lines
+    assert [line for line in lines if line.startswith("margin_mv")] == ["margin_mv = 144.0000", "margin_mv = 206.0000"]
+    # stored 1 at 300 mV above the lowered VREF, stored 0 on bit 3 (RBL at 1.45 V) 50 mV below it
+    assert [line for line in lines if line.startswith("step_margin_mv")] == ["step_margin_mv = 300.0000",
+                                                                            "step_margin_mv = 50.0000"]
+
+
+def test_step_inside_the_window_would_read_as_droop():
+    schedule, signals = synthetic(STEPPED, stepped=[4])
+    figures = measure.macro_figures(signals, schedule)
+    # tap at LAT: 1.98 V * 41/45 = 1.804 V against VREF at 1.656 V
+    assert figures["step"]["vref_error_mv"] == pytest.approx([-148.0], abs=0.01)
+    assert "vref_droop_mv = -16.0000" in measure.report(figures)
+
+
+def test_wrong_stepped_read_counts_in_step_errors_only():
+    cycles = [Cycle("write", 0, 0x5555), Cycle("read", 0, 0x5555), Cycle("idle"), Cycle("read", 1, 0xAAAA)]
+    schedule, signals = synthetic(cycles, stuck_bit=4, stepped=[3])
+    figures = measure.macro_figures(signals, schedule)
+    assert figures["errors"] == 0
+    assert figures["step"]["errors"] == 1
+    lines = measure.report(figures)
+    assert "errors = 0" in lines and "step_errors = 1" in lines
+
+
+def test_wrong_unstepped_read_stays_out_of_step_errors():
+    cycles = [Cycle("write", 0, 0x5555), Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA), Cycle("idle"),
+              Cycle("read", 1, 0xAAAA)]
+    figures = measure.macro_figures(*reversed(synthetic(cycles, stuck_bit=4, stepped=[4])))
+    assert figures["errors"] == 1
+    assert figures["step"]["errors"] == 0
+
+
+def test_least_step_margin_in_either_order():
+    found = []
+    for first, second in ((Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA)),
+                          (Cycle("read", 1, 0xAAAA), Cycle("read", 0, 0x5555))):
+        cycles = [Cycle("write", 0, 0x5555), Cycle("read", 1, 0xAAAA), Cycle("idle"), first, second]
+        schedule, signals = synthetic(cycles, stepped=[3, 4])
+        lowered = 3 if first.data == 0x5555 else 4
+        window = (signals["time"] > schedule.clock_rise(lowered)) & (signals["time"] < schedule.clock_rise(lowered) + 10e-9)
+        signals["v(xmacro.vref)"] = numpy.where(window, 1.626, signals["v(xmacro.vref)"])
+        lines = measure.report(measure.macro_figures(signals, schedule))
+        found.append([line for line in lines if line.startswith("step_margin_mv")])
+    # VREF 30 mV low in the read of 0x5555: stored 1 at 174 mV there and 144 mV in the other read,
+    # stored 0 at 176 mV there (bit 3) and 256 mV in the other
+    assert found[0] == found[1] == ["step_margin_mv = 144.0000", "step_margin_mv = 176.0000"]
+
+
+def test_step_with_no_read_near_it_fails():
+    schedule, signals = synthetic(CYCLES)
+    schedule = Schedule("test", 20e-9, schedule.cycles, 10e-9, supply_steps=((schedule.stop + 100e-9, 1),))
+    with pytest.raises(measure.MeasureError, match="no read is near a step"):
+        measure.macro_figures(signals, schedule)
+
+
+def test_report_without_steps_prints_no_step_figures():
+    lines = measure.report(measure.macro_figures(*reversed(synthetic(CYCLES))))
+    assert not [line for line in lines if line.startswith("step_")]

@@ -74,14 +74,49 @@ def checkerboard(address):
     return 0x5555 if address % 2 == 0 else 0xAAAA
 
 
+# Supply steps inside the sense window start this long after CLK. The windows from PRE_B to LAT
+# run 1.1 to 1.4 ns (ff), 1.4 to 2.3 ns (tt) and 2.2 to 3.5 ns (ss), so the sweep crosses each of them.
+WINDOW_STEPS = (1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9)
+
+
+# Back-to-back reads of the all-zeros word, where all sixteen sense amplifiers draw on VREF at once.
+# In a run of 32 such reads at tt (run cm_m_plain_tt) VREF fell furthest below its tap at the second
+# read, 7.80 mV against 2.6 to 3.0 mV for the checkerboard, and then rose by 1.3 mV over the rest
+# rather than building up, so four are kept.
+DROOP_READS = 4
+
+
 def macro_schedule():
+    """The checkerboard and its inverse written to every word and read back, the all-zeros word read
+    back to back, the all-ones word, then reads through supply steps 5 ns before CLK and across the
+    sense window.
+
+    Each step moves the supply during one read and the next step moves it back during the next, so
+    every offset is seen in both directions, on the all-ones and all-zeros words as on the checkerboard.
+    The idle cycle ahead of the steps keeps the first step out of the last read without one."""
     cycles = [Cycle("idle")] * 3
     cycles += [Cycle("write", word, checkerboard(word)) for word in range(WORDS)]
     cycles += [Cycle("read", word, checkerboard(word)) for word in range(WORDS)]
     cycles += [Cycle("write", word, checkerboard(word) ^ ALL_ONES) for word in range(WORDS)]
     cycles += [Cycle("read", word, checkerboard(word) ^ ALL_ONES) for word in range(WORDS)]
-    cycles += [Cycle("write", 0, 0), Cycle("read", 0, 0), Cycle("write", 1, ALL_ONES), Cycle("read", 1, ALL_ONES)]
-    return Schedule("macro", 20e-9, tuple(cycles), 11e-9)
+    cycles += [Cycle("write", 0, 0)] + [Cycle("read", 0, 0)] * DROOP_READS
+    cycles += [Cycle("write", 1, ALL_ONES), Cycle("read", 1, ALL_ONES)]
+
+    # words 2 and 3 still hold the inverse checkerboard
+    cycles += [Cycle("idle")]
+    before = len(cycles)
+    cycles += [Cycle("read", 3, 0x5555), Cycle("read", 2, 0xAAAA)]
+    inside = len(cycles)
+    for _ in WINDOW_STEPS:
+        cycles += [Cycle("read", 1, ALL_ONES), Cycle("read", 0, 0x0000)]
+    cycles += [Cycle("read", 3, 0x5555)]
+    schedule = Schedule("macro", 20e-9, tuple(cycles), 11e-9)
+
+    steps = [(schedule.clock_rise(before) - 5e-9, 1), (schedule.clock_rise(before + 1) - 5e-9, 0)]
+    for number, offset in enumerate(WINDOW_STEPS):
+        read = inside + 2 * number
+        steps += [(schedule.clock_rise(read) + offset, 1), (schedule.clock_rise(read + 1) + offset, 0)]
+    return dataclasses.replace(schedule, supply_steps=tuple(steps))
 
 
 def timing_schedule():
@@ -91,34 +126,6 @@ def timing_schedule():
     cycles += [Cycle("write", word, data) for word, data in enumerate(words)]
     cycles += [Cycle("read", word, data) for word, data in enumerate(words)]
     return Schedule("timing", 20e-9, tuple(cycles), 11e-9)
-
-
-# Supply steps inside the sense window start this long after CLK. The windows from PRE_B to LAT
-# run 1.1 to 1.4 ns (ff), 1.4 to 2.3 ns (tt) and 2.2 to 3.5 ns (ss), so the sweep crosses each of them.
-WINDOW_STEPS = (1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9)
-
-
-def bounce_schedule():
-    """Reads with supply steps 5 ns before the clock edge and swept across the sense window.
-
-    Each step moves the supply during one read and the next step moves it back during the next, so
-    every offset is seen in both directions, on the all-ones and all-zeros words as on the checkerboard.
-    """
-    cycles = [Cycle("idle")] * 2
-    words = (0x5555, 0xAAAA, ALL_ONES, 0x0000)
-    cycles += [Cycle("write", word, data) for word, data in enumerate(words)]
-    before = len(cycles)
-    cycles += [Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA)]
-    inside = len(cycles)
-    for _ in WINDOW_STEPS:
-        cycles += [Cycle("read", 2, ALL_ONES), Cycle("read", 3, 0x0000)]
-    cycles += [Cycle("read", 0, 0x5555)]
-    schedule = Schedule("bounce", 20e-9, tuple(cycles), 11e-9)
-    steps = [(schedule.clock_rise(before) - 5e-9, 1), (schedule.clock_rise(before + 1) - 5e-9, 0)]
-    for number, offset in enumerate(WINDOW_STEPS):
-        read = inside + 2 * number
-        steps += [(schedule.clock_rise(read) + offset, 1), (schedule.clock_rise(read + 1) + offset, 0)]
-    return dataclasses.replace(schedule, supply_steps=tuple(steps))
 
 
 def settle_schedule():
@@ -275,7 +282,7 @@ def macro_deck(schedule, title):
     lines = [title, HEADER, *INCLUDES, ".option num_threads=1 klu", ""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e}", "", ".control", f"save {nodes}", "run",
-                                 "set filetype=binary", f"write {schedule.name}.raw {nodes}", ".endc", ".end"]
+                                 "rusage all", "set filetype=binary", f"write {schedule.name}.raw {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -464,8 +471,7 @@ def retention_saves():
 def decks():
     """Every generated deck, by its path under bench/."""
     return {
-        "macro.sp": macro_deck(macro_schedule(), "hinread whole macro: checkerboard and inverse"),
-        "bounce.sp": macro_deck(bounce_schedule(), "hinread supply steps before and during sensing"),
+        "macro.sp": macro_deck(macro_schedule(), "hinread whole macro: checkerboard and inverse, VREF droop and supply steps"),
         "timing.sp": macro_deck(timing_schedule(), "hinread short read test: edge times of one read of each pattern"),
         "settle.sp": macro_deck(settle_schedule(), "hinread reference settling after REF steps and SLEEP"),
         "power.sp": power_deck(),

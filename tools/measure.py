@@ -79,17 +79,34 @@ def sample(time, values, when):
     return float(numpy.interp(when, time, values))
 
 
+FIGURES = ("vref_error_mv", "eq_diff_mv", "access_ns", "margin1_mv", "margin0_mv", "write_ns", "wde_after_wwl_ns",
+           "pair_diff_mv", "vds_m1_mv", "vds_m2_mv", "vds_cascode_mv", "vds_source_mv")
+
+
+def _empty():
+    return {"errors": 0, "reads": 0, **{name: [] for name in FIGURES}}
+
+
+def stepped(schedule, index):
+    """True for an access with a supply step in its own cycle or in the one before."""
+    start = schedule.clock_rise(index)
+    return any(start - schedule.cycle_period(max(index - 1, 0)) <= when < start + schedule.cycle_period(index)
+               for when, _ in schedule.supply_steps)
+
+
 def macro_figures(signals, schedule):
-    """errors, access, margins, write time and sense-amplifier probes of one run of the macro bench."""
+    """errors, access, margins, write time and sense-amplifier probes of one run of the macro bench.
+
+    Accesses near a supply step go to figures["step"] and nowhere else: the ideal tap follows VDD at
+    LAT while VREF floats on its plate, so a step inside the sense window would read as droop."""
     time = vector(signals, "time")
     supply = vector(signals, "vdd")
     clock = vector(signals, "clk")
     latch = vector(signals, "xmacro.lat")
     reference = vector(signals, "xmacro.vref")
     enable = vector(signals, "xmacro.wde")
-    figures = {"vref_error_mv": [], "errors": 0, "eq_diff_mv": [], "access_ns": [], "margin1_mv": [], "margin0_mv": [], "write_ns": [],
-               "wde_after_wwl_ns": [], "pair_diff_mv": [], "vds_m1_mv": [], "vds_m2_mv": [],
-               "vds_cascode_mv": [], "vds_source_mv": []}
+    figures = _empty()
+    figures["step"] = _empty()
     for index, cycle in enumerate(schedule.cycles):
         if cycle.kind == "wait":
             continue  # a planned wait has no clock edge
@@ -99,10 +116,14 @@ def macro_figures(signals, schedule):
         edge = crossing(time, clock, vdd / 2, start - schedule.period / 4, stop, True)
         if edge is None:
             raise MeasureError(f"cycle {index}: no clock edge")
+        target = figures["step"] if stepped(schedule, index) else figures
         if cycle.kind == "read":
-            _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, figures)
+            target["reads"] += 1
+            _read(signals, schedule, cycle, edge, stop, vdd, latch, reference, target)
         elif cycle.kind == "write":
-            _write(signals, cycle, edge, stop, vdd, enable, figures)
+            _write(signals, cycle, edge, stop, vdd, enable, target)
+    if schedule.supply_steps and not figures["step"]["reads"]:
+        raise MeasureError("the schedule steps the supply but no read is near a step")
     return figures
 
 
@@ -187,6 +208,15 @@ def report(figures):
     lines += [f"margin_mv = {min(figures['margin1_mv']):.4f}", f"margin_mv = {min(figures['margin0_mv']):.4f}"]
     lines += [f"vref_error_mv = {max(figures['vref_error_mv'], key=abs):.4f}"]
     lines += [f"vref_droop_mv = {-min(figures['vref_error_mv']):.4f}"]
+
+    # reads through supply steps
+    step = figures.get("step")
+    if step and step["reads"]:
+        for name in ("access_ns", "margin1_mv", "margin0_mv"):
+            if not step[name]:
+                raise MeasureError(f"no value of {name} was measured through a supply step")
+        lines += [f"step_errors = {step['errors']}", f"step_access_ns = {max(step['access_ns']):.4f}",
+                  f"step_margin_mv = {min(step['margin1_mv']):.4f}", f"step_margin_mv = {min(step['margin0_mv']):.4f}"]
     return lines
 
 
@@ -294,8 +324,7 @@ def retention_report(figures):
     return lines
 
 
-SCHEDULES = {"macro": gen_benches.macro_schedule, "bounce": gen_benches.bounce_schedule,
-             "settle": gen_benches.settle_schedule, "timing": gen_benches.timing_schedule}
+SCHEDULES = {"macro": gen_benches.macro_schedule, "settle": gen_benches.settle_schedule, "timing": gen_benches.timing_schedule}
 
 
 def main(argv=None):
