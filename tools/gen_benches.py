@@ -80,9 +80,9 @@ WINDOW_STEPS = (1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9)
 
 
 # Back-to-back reads of the all-zeros word, where all sixteen sense amplifiers draw on VREF at once.
-# In a run of 32 such reads at tt (run cm_m_plain_tt) VREF fell furthest below its tap at the second
-# read, 7.80 mV against 2.6 to 3.0 mV for the checkerboard, and then rose by 1.3 mV over the rest
-# rather than building up, so four are kept.
+# Runs of 32 such reads (cm_m_plain_tt, cm_m_plain_ss) put VREF furthest below its tap at the second
+# read at tt (7.80 mV) and the first at ss (6.40 mV), against 1.9 to 3.0 mV for the checkerboard.
+# Over the rest it rose by 1.3 and 2.2 mV rather than building up, so four are kept.
 DROOP_READS = 4
 
 
