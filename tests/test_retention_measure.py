@@ -22,7 +22,26 @@ def pulse(time, start, stop):
     return ramp(time, start - 25e-12, start + 25e-12, 0, VDD) - ramp(time, stop - 25e-12, stop + 25e-12, 0, VDD)
 
 
-def synthetic(wrong_wake_reads=0, held_wordline=False, early_wde=False, moved_q=False, settling_q=False):
+VDDA = 1.1
+
+
+def cells(time, level=VDDA, wrong=(), flip_at=None):
+    """Q of every cell at the checkerboard on a supply of level; cells in wrong, as (row, bit), start
+    on the other value, or move to it at flip_at."""
+    nodes = {}
+    for row in range(16):
+        for bit in range(16):
+            stored = (gen_benches.stored(row) >> bit) & 1
+            start = 1 - stored if (row, bit) in wrong and flip_at is None else stored
+            wave = numpy.full_like(time, start * level)
+            if (row, bit) in wrong and flip_at is not None:
+                wave = numpy.where(time >= flip_at, (1 - stored) * level, wave)
+            nodes[f"v({gen_benches.column_net(bit, f'xcell{row}.q')})"] = wave
+    return nodes
+
+
+def synthetic(wrong_wake_reads=0, held_wordline=False, early_wde=False, moved_q=False, settling_q=False,
+              wrong_cells=(), flip_at=None):
     """Waveforms of a retention run that behaves as the arguments say."""
     schedule, marks = gen_benches.retention_schedule()
     time = numpy.arange(0, schedule.stop + 1e-12, STEP)
@@ -60,7 +79,8 @@ def synthetic(wrong_wake_reads=0, held_wordline=False, early_wde=False, moved_q=
             if moved_q:
                 outputs[7] = numpy.where(time >= edge + 2e-9, VDD - outputs[7][numpy.searchsorted(time, edge)], outputs[7])
     signals = {"time": time, "v(vdd)": flat + VDD, "v(clk)": clock, "v(ret)": ret, "v(xmacro.wde)": enable,
-               "v(xmacro.vdda)": flat + 1.1}
+               "v(xmacro.vdda)": flat + VDDA}
+    signals.update(cells(time, wrong=wrong_cells, flip_at=flip_at))
     signals.update(wordlines)
     signals.update({f"v(q{bit})": outputs[bit] for bit in range(16)})
     return signals, schedule, marks
@@ -77,6 +97,7 @@ def test_a_clean_run_has_no_errors_and_wakes_at_the_first_read():
     first = next(index for index, cycle in enumerate(schedule.cycles) if cycle.kind == "wake_read")
     woke = schedule.settings[1][0]
     assert figures["errors"] == 0
+    assert figures["start_errors"] == 0
     assert figures["wake_ns"] == pytest.approx((schedule.clock_rise(first) - woke) * 1e9, abs=0.5)
     assert figures["entry_wde_after_wwl_ns"] == pytest.approx(1.0, abs=0.05)
     assert figures["vdda_start_v"] == pytest.approx(1.1)
@@ -112,6 +133,51 @@ def test_wde_falling_before_wwl_is_negative():
     assert report(early_wde=True)["entry_wde_after_wwl_ns"] == pytest.approx(-0.5, abs=0.05)
 
 
+def test_cells_off_the_checkerboard_at_the_start_are_errors():
+    # a stored one read as zero and a stored zero read as one
+    figures = report(wrong_cells=((0, 0), (0, 1)))
+    assert figures["start_errors"] == 2
+    assert figures["errors"] == 2
+
+
+def test_a_cell_that_flips_before_the_first_edge_is_an_error():
+    assert report(wrong_cells=((7, 3),), flip_at=5e-9)["start_errors"] == 1
+
+
+def test_a_cell_that_flips_after_the_start_is_not_a_start_error():
+    assert report(wrong_cells=((7, 3),), flip_at=20e-9)["start_errors"] == 0
+
+
+def test_a_cell_at_its_trip_point_is_an_error():
+    time = numpy.array([0.0, 1e-6])
+    signals = {"time": time, "v(xmacro.vdda)": time * 0 + VDDA, **cells(time)}
+    node = f"v({gen_benches.column_net(4, 'xcell2.q')})"
+    signals[node] = time * 0 + VDDA / 2
+    assert measure.start_errors(signals, 11e-9) == 1
+    # within a tenth of VDDA of the stored level is right
+    signals[node] = time * 0 + 0.92 * VDDA
+    assert measure.start_errors(signals, 11e-9) == 0
+
+
+def test_the_start_check_follows_vdda():
+    time = numpy.array([0.0, 1e-6])
+    signals = {"time": time, "v(xmacro.vdda)": time * 0 + 1.8, **cells(time, level=VDDA)}
+    # ones at 1.1 V are wrong on an array supply of 1.8 V
+    assert measure.start_errors(signals, 11e-9) == 128
+
+
+def test_a_start_check_without_a_cell_or_vdda_fails():
+    time = numpy.array([0.0, 1e-6])
+    signals = {"time": time, "v(xmacro.vdda)": time * 0 + VDDA, **cells(time)}
+    del signals[f"v({gen_benches.column_net(9, 'xcell14.q')})"]
+    with pytest.raises(measure.MeasureError, match="xcell14"):
+        measure.start_errors(signals, 11e-9)
+    with pytest.raises(measure.MeasureError, match="too low"):
+        measure.start_errors({**signals, "v(xmacro.vdda)": time * 0}, 11e-9)
+    with pytest.raises(measure.MeasureError, match="vdda"):
+        measure.start_errors({"time": time}, 11e-9)
+
+
 def test_a_missing_vector_fails():
     signals, schedule, marks = synthetic()
     del signals["v(ret)"]
@@ -121,7 +187,8 @@ def test_a_missing_vector_fails():
 
 def test_a_run_with_no_wake_reads_fails():
     with pytest.raises(measure.MeasureError, match="no read after the wake"):
-        measure.retention_report({"errors": 0, "wake": [], "entry_wde_after_wwl_ns": 1.0, "vdda_start_v": 1.0})
+        measure.retention_report({"errors": 0, "start_errors": 0, "wake": [], "entry_wde_after_wwl_ns": 1.0,
+                                  "vdda_start_v": 1.0})
 
 
 def test_retention_deck_matches_its_generator():

@@ -323,19 +323,39 @@ def stored(word):
     return checkerboard(word)
 
 
-def cell_states(high):
-    """Every cell's Q set to its stored word at the start, a one at the level high (a deck expression).
+# The holds let go this long into the run, well before the inputs first move at 1 ns
+HOLD_RELEASE = 10e-12
 
-    With .nodeset alone the operating point of the macro in SLEEP needed gmin stepping at ff, which
-    dropped the node sets and left all 256 cells at their trip point (0.68 V). .ic holds Q during the
-    operating point instead. It back-drives nothing, because a high Q is given exactly the cells' own
-    supply: VDD in SLEEP, where the header is on, and the .ic level of VDDA in retention."""
-    lines = ["* every cell starts with the checkerboard, a one at the array's own supply"]
+
+def cell_states(high, supply=None):
+    """Every cell's Q held at its stored word through the operating point, a one at the level high.
+
+    The holds are behavioural sources of 1 S to each level, scaled by v(hold), which falls to 0 V
+    10 ps into the run and leaves neither current nor conductance behind. .ic set the same levels
+    until now, but ngspice applies .ic by clearing each held node's row of the matrix, a search over
+    every one of the macro's 27629 equations for each of the 257 nodes at every Newton iteration.
+    That made an iteration of the operating point about 1.2 s instead of 16 ms, and the cold corners
+    need about 1900 of them in gmin stepping (runs opx_ret_sf_op, opx_ret_sf_opgmin).
+
+    A high Q is held at the cells' own supply, VDD in SLEEP, where the header is on, and the start
+    level of VDDA in retention, so nothing is back-driven. supply names a node to hold at high as
+    well (VDDA in retention)."""
+    lines = ["* every cell starts with the checkerboard, a one at the array's own supply",
+             f"v_hold hold 0 PWL(0 1 {HOLD_RELEASE:.0e} 0)"]
+    held = [("vdda", supply, high)] if supply else []
     for row in range(WORDS):
         for bit in range(BITS):
-            level = high if (stored(row) >> bit) & 1 else "0"
-            lines.append(f".ic v({column_net(bit, f'xcell{row}.q')})={level}")
+            level = high if (stored(row) >> bit) & 1 else None
+            held.append((f"{row}_{bit}", column_net(bit, f"xcell{row}.q"), level))
+    for name, node, level in held:
+        pull = f"(v({node})-{level})" if level else f"v({node})"
+        lines.append(f"b_hold_{name} {node} 0 I=v(hold)*{pull}")
     return lines
+
+
+def start_nodes():
+    """Nodes that the start check of the standby and retention benches reads: VDDA and every Q."""
+    return ["xmacro.vdda"] + [column_net(bit, f"xcell{row}.q") for row in range(WORDS) for bit in range(BITS)]
 
 
 # The standby current is averaged over three periods of the held pattern, after the first
@@ -351,6 +371,7 @@ def leakage_schedule():
 def leakage_deck():
     schedule = leakage_schedule()
     start, stop = held_window(schedule, LEAKAGE_SKIP)
+    nodes = " ".join(f"v({node})" for node in start_nodes())
     lines = ["hinread standby current in SLEEP", HEADER,
              "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
              "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
@@ -358,10 +379,11 @@ def leakage_deck():
     lines += cell_states("{vdd}") + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
-                                 ".control", "save i(v_dd)", "run",
+                                 ".control", "save i(v_dd)", f"save {nodes}", "run", "rusage all",
                                  f"meas tran standby_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
                                  "let standby_ua = -standby_current * 1e6",
-                                 "echo \"standby_ua = $&standby_ua\"", ".endc", ".end"]
+                                 "echo \"standby_ua = $&standby_ua\"",
+                                 "set filetype=binary", f"write {schedule.name}.raw {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -383,6 +405,7 @@ RET_AFTER_READ = "{vdd > 1.9 ? 1.6e-9 : (vdd > 1.7 ? 2.5e-9 : 3.7e-9)}"
 # tt 1.116, ss 0.947, ff 1.298, sf 0.995, fs 0.965 V). A deck parameter sees the supply but not the
 # temperature, so the three corners at 1.62 V start at the lowest of their levels and drift up.
 RETENTION_LEVEL = "{vdd > 1.9 ? 1.298 : (vdd > 1.7 ? 1.116 : 0.947)}"
+RETENTION_MAX_STEP = "20n"
 
 
 def retention_schedule():
@@ -428,10 +451,10 @@ def retention_deck():
     nodes = " ".join(f"v({node})" for node in retention_saves())
     lines = ["hinread retention: held data, blocked accesses, wake and RET during a write and a read", HEADER,
              "* RET is high from the start. VDDA takes tens of microseconds to fall to its level through the",
-             "* bleed, so .ic starts it there and releases it once the operating point is found.",
+             "* bleed, so it is held there with the cells through the operating point and let go at once.",
              *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
              f".param retention_level = {RETENTION_LEVEL}", ""]
-    lines += cell_states("{retention_level}") + [".ic v(xmacro.vdda)={retention_level}", ""]
+    lines += cell_states("{retention_level}", supply="xmacro.vdda") + [""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
@@ -441,9 +464,9 @@ def retention_deck():
         raise ValueError("the entry read's RET edge is not in the static pins")
     pins = [line.replace(plain, late) for line in pins]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + pins + [""]
-    # Most of the run is the two quiet waits, so the largest step is 5 ns rather than 1 ns
-    lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e} 0 5n", "",
-                                 ".control", f"save i(v_dd) {nodes}", "run",
+    # Most of the run is the two quiet waits, so the largest step is longer than the 1 ns default
+    lines += macro_instance() + ["", f".tran 1n {schedule.stop:.4e} 0 {RETENTION_MAX_STEP}", "",
+                                 ".control", f"save i(v_dd) {nodes}", "run", "rusage all",
                                  f"meas tran retention_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
                                  "let retention_ua = -retention_current * 1e6",
                                  "echo \"retention_ua = $&retention_ua\"",
@@ -452,12 +475,11 @@ def retention_deck():
 
 
 def retention_saves():
-    nodes = ["clk", "vdd", "ret", "xmacro.lat", "xmacro.vref", "xmacro.wde", "xmacro.vdda", "xmacro.ret_idle",
-             "xmacro.eq"]
+    nodes = ["clk", "vdd", "ret", "xmacro.lat", "xmacro.wde", "xmacro.ret_idle", "xmacro.eq"]
     nodes += [f"q{bit}" for bit in range(BITS)]
     nodes += [column_net(bit, "rbl") for bit in range(BITS)]
     nodes += [f"xmacro.wwl{row}" for row in range(WORDS)] + [f"xmacro.rwl{row}" for row in range(WORDS)]
-    nodes += [column_net(bit, f"xcell{row}.q") for bit in WATCHED_COLUMNS for row in range(WORDS)]
+    nodes += ["xmacro.vref"] + start_nodes()
     return nodes
 
 

@@ -211,13 +211,31 @@ def _wrong_bits(levels, data, vdd):
     return sum(abs(level - ((data >> bit) & 1) * vdd) > 0.1 * vdd for bit, level in enumerate(levels))
 
 
+def start_errors(signals, when):
+    """Cells whose Q is off the stored checkerboard at a time, against VDDA at that time.
+
+    The standby and retention benches hold every cell at its word only through the operating point,
+    so a cell that was held wrong, or flips once let go, shows here before any access is judged."""
+    time = vector(signals, "time")
+    level = sample(time, vector(signals, "xmacro.vdda"), when)
+    if not level > 0.5:
+        raise MeasureError(f"VDDA is {level:.3f} V at {when * 1e9:.1f} ns, too low to judge the cells")
+    wrong = 0
+    for row in range(gen_benches.WORDS):
+        for bit in range(gen_benches.BITS):
+            expected = (gen_benches.stored(row) >> bit) & 1
+            node = vector(signals, gen_benches.column_net(bit, f"xcell{row}.q"))
+            wrong += abs(sample(time, node, when) - expected * level) > 0.1 * level
+    return int(wrong)
+
+
 def retention_figures(signals, schedule, marks):
     """Errors, wake time, VDDA and the entry write's WDE margin of one run of the retention bench.
 
-    Reads after each wait are judged like the macro's. A held cycle counts an error for any wordline
-    that rises in it and for any Q that does not hold the last read's data; before the first read,
-    Q must keep the level it has at the end of the first cycle, since the output latches start from the
-    operating point. Wake reads are not judged: the first of them from which every later read is right
+    Every cell off its stored word at the first clock edge counts an error. Reads after each wait
+    are judged like the macro's. A held cycle counts an error for any wordline that rises in it and
+    for any Q that does not hold the last read's data; before the first read, Q must keep the level
+    it has at the end of the first cycle, since the output latches start from the operating point. Wake reads are not judged: the first of them from which every later read is right
     sets the wake time, counted from the fall of RET."""
     time = vector(signals, "time")
     supply = vector(signals, "vdd")
@@ -225,6 +243,8 @@ def retention_figures(signals, schedule, marks):
     ret = vector(signals, "ret")
     lines = [vector(signals, f"xmacro.{kind}wl{row}") for kind in "rw" for row in range(gen_benches.WORDS)]
     figures = {"errors": 0, "wake": []}
+    figures["start_errors"] = start_errors(signals, schedule.clock_rise(0))
+    figures["errors"] += figures["start_errors"]
     woke = crossing(time, ret, sample(time, supply, 0.0) / 2, 0.0, schedule.clock_rise(marks["wake"]), False)
     if woke is None:
         raise MeasureError("RET did not fall before the wake")
@@ -291,6 +311,7 @@ def retention_report(figures):
     lines.append(f"wake_ns = {first if first is not None else wake[-1][0] + 1e3:.1f}")
     lines.append(f"entry_wde_after_wwl_ns = {figures['entry_wde_after_wwl_ns']:.4f}")
     lines.append(f"vdda_start_v = {figures['vdda_start_v']:.4f}")
+    lines.append(f"start_errors = {figures['start_errors']}")
     return lines
 
 
