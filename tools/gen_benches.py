@@ -141,10 +141,6 @@ def settle_schedule():
     return dataclasses.replace(schedule, settings=settings)
 
 
-def fill_cycles():
-    return [Cycle("idle")] * 2 + [Cycle("write", word, checkerboard(word)) for word in range(WORDS)]
-
-
 def power_schedule():
     # Reads of checkerboard words alternate with writes of the inverse, so every written cell flips
     measured = []
@@ -154,8 +150,10 @@ def power_schedule():
             measured.append(Cycle("read", word, checkerboard(word)))
         else:
             measured.append(Cycle("write", word, checkerboard(word) ^ ALL_ONES))
-    # The fill runs at the 20 ns cycle, which the macro bench already proves, to keep the run short
-    fill = [dataclasses.replace(cycle) for cycle in fill_cycles()]
+    # The cells are held at the checkerboard through the operating point, so the fill writes only the
+    # last word, which leaves D, the data registers and the write bitlines as a write of every word
+    # would. It runs at the 20 ns cycle, which the macro bench already proves.
+    fill = [Cycle("idle")] * 2 + [Cycle("write", WORDS - 1, checkerboard(WORDS - 1))]
     return Schedule("power", 50e-9, tuple(fill + measured), 11e-9, fast_count=len(fill)), len(fill)
 
 
@@ -283,11 +281,12 @@ def power_deck():
     schedule, fill = power_schedule()
     start, stop = schedule.clock_rise(fill), schedule.stop
     lines = ["hinread power at 20 MHz, alternating read and write", HEADER,
-             "* The checkerboard is written to every word first, so no cell rests at its trip point.",
+             "* Every cell starts with the checkerboard, so none rests at its trip point.",
              *INCLUDES, ".option num_threads=1 klu", ""]
+    lines += cell_states("{vdd}") + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
-                                 ".control", "save i(v_dd) v(vdd)", "run",
+                                 ".control", "save i(v_dd) v(vdd)", "run", "rusage all",
                                  f"meas tran supply_current avg i(v_dd) from={start:.4e} to={stop:.4e}",
                                  "let power_uw = -supply_current * v(vdd)[0] * 1e6",
                                  "echo \"power_uw = $&power_uw\"", ".endc", ".end"]
