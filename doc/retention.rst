@@ -287,9 +287,9 @@ SLEEP and RET should be set with EN low. An access already running when either r
 
 The whole-macro retention bench (``bench/retention.sp``, post ``tools/measure.py retention``) runs
 once a corner on the extracted column and carries every retention figure of the macro. It starts in
-RET with VDDA at the corner's level from the level bench, given by .ic and released once the
-operating point is found, and with every cell's Q at the checkerboard by .ic at that same level. It
-then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A and D changing in a four-cycle
+RET with VDDA at the corner's level from the level bench and every cell's Q at the checkerboard at
+that same level. Both are held there through the operating point and let go 10 ps into the run (see
+the start of the bench below). It then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A and D changing in a four-cycle
 pattern of two writes, a read and an idle cycle. The supply current is averaged over one whole
 period of that pattern, from 1 ns after a clock edge to 1 ns after the edge four cycles later, so
 that the charge each pin edge couples onto the supply through the gates' overlap capacitance comes
@@ -302,9 +302,55 @@ then writes A5A5 with RET rising 1 ns after that write's clock edge, holds three
 LAT (1.6 ns after CLK at 1.98 V, 2.5 ns at 1.8 V and 3.7 ns at 1.62 V), followed by three held
 cycles in which Q must keep FFFF.
 
-Errors count every wrong bit of a read after a wait, every wordline that rises in a held cycle and
-every Q bit that leaves the last read's data there. The wake time is from RET falling to the first
-read from which every later read is right, so it is known to 480 ns.
+Errors count every cell that is off the checkerboard at the first clock edge, every wrong bit of a
+read after a wait, every wordline that rises in a held cycle and every Q bit that leaves the last
+read's data there. The cells at the start are also printed alone as ``start_errors``. The wake time
+is from RET falling to the first read from which every later read is right, so it is known to
+480 ns. The two quiet waits run at steps of up to 20 ns.
+
+Start of the bench
+------------------
+
+In RET the operating point of the whole macro needs gmin stepping at tt and at sf, about 900 and
+1900 Newton iterations (runs ops_ret_tt and ops_ret_sf). Plain Newton iteration from zero diverges: at sf
+after its 100 iterations 1707 nodes had not converged and some control nodes stood at 1e16 V (run
+opx_ret_sf_op, an ``op`` with gmin stepping, source stepping and the transient operating point
+turned off, so that ngspice lists the nodes that failed). Holding the cells and VDDA by sources
+instead changed nothing (run opx_ret_sf_opv), so the held nodes are not what sends Newton astray.
+
+What made the operating point slow was the way ngspice holds ``.ic`` nodes. Each load of the matrix
+clears the row of every such node by a search over all 27629 equations, so with 257 nodes an
+iteration took about 0.5 s at sf instead of 16 ms. Gmin stepping without the holds took 1895
+iterations and 31 s (run opx_ret_sf_opgmin). With ``.ic`` the same stepping took 915 s.
+
+The bench therefore holds each cell's Q and VDDA with a behavioural source of 1 S to its level,
+scaled by a control that falls from 1 V to 0 V in the first 10 ps. Once it is 0 V the sources carry
+no current and add no conductance, so the supply current is untouched. The periphery's latches and
+flops are left to the operating point, as before. Note that a start that fails, for example a
+source that holds the wrong value or an operating point that ends in ngspice's transient fallback
+with the cells let go, shows as start errors, so such a run cannot pass.
+
+.. list-table:: Retention bench at sf before and after the change of start and step
+   :header-rows: 1
+
+   * - Run
+     - Operating point (iterations, s)
+     - Transient (iterations, points, rejected, s)
+     - retention_ua
+     - entry_wde_after_wwl_ns
+     - errors, wake_ns
+   * - .ic, 5 ns steps (before_retention_sf, profiled outside the project)
+     - 1899, 915
+     - 19211, 3863, 560, 558
+     - 0.0213508
+     - 0.7257
+     - 0, 470
+   * - holds, 20 ns steps (ops_ret_sf)
+     - 1919, 47
+     - 17739, 3331, 581, 516
+     - 0.0213502
+     - 0.7251
+     - 0, 470
 
 At tt, ss and fs the bench read every bit right, held every blocked cycle and woke within its
 first read, 470 ns after RET fell (runs r9_retention, with the current window before its

@@ -85,9 +85,13 @@ The standby bench
 -----------------
 
 ``bench/leakage.sp`` starts with SLEEP high, so its operating point already has the reference and
-the bias off and needs no wait for VREF to rise. Every cell's Q is set to the checkerboard by .ic at
-the array's own supply, which back-drives nothing because the header holds VDDA at VDD in SLEEP.
-CLK runs at 20 MHz and EN, WE, A and D change in a four-cycle pattern of two writes, a read and an
+the bias off and needs no wait for VREF to rise. Every cell's Q is held at the checkerboard at the
+array's own supply through the operating point and let go 10 ps into the run, which back-drives
+nothing because the header holds VDDA at VDD in SLEEP. The holds are behavioural sources rather than
+.ic, which costs ngspice a search over every equation of the macro for each held node at every Newton
+iteration (doc/retention.rst). The post script ``tools/standby_start.py`` reads every cell at the
+first clock edge, prints the count that are off the checkerboard as ``start_errors``, and fails the
+bench if there is any, so a run that starts wrong gives no standby figure. CLK runs at 20 MHz and EN, WE, A and D change in a four-cycle pattern of two writes, a read and an
 idle cycle, none of which may reach the array. The current is averaged over three whole periods of
 that pattern, from 1 ns after a clock edge to 1 ns after the edge twelve cycles later, with every pin
 at the same level at both ends. A pin's edge couples tens of fC onto the supply through the gates'

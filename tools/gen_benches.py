@@ -333,8 +333,8 @@ def cell_states(high, supply=None):
     10 ps into the run and leaves neither current nor conductance behind. .ic set the same levels
     until now, but ngspice applies .ic by clearing each held node's row of the matrix, a search over
     every one of the macro's 27629 equations for each of the 257 nodes at every Newton iteration.
-    That made an iteration of the operating point about 1.2 s instead of 16 ms, and the cold corners
-    need about 1900 of them in gmin stepping (runs opx_ret_sf_op, opx_ret_sf_opgmin).
+    That made an iteration of the operating point about 0.5 s instead of 16 ms, and the retention
+    bench needs about 1900 of them in gmin stepping at sf (runs before_retention_sf, opx_ret_sf_opgmin).
 
     A high Q is held at the cells' own supply, VDD in SLEEP, where the header is on, and the start
     level of VDDA in retention, so nothing is back-driven. supply names a node to hold at high as
