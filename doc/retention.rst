@@ -323,8 +323,11 @@ clears the row of every such node by a search over all 27629 equations, so with 
 iteration took about 0.5 s at sf instead of 16 ms. Gmin stepping without the holds took 1895
 iterations and 31 s (run opx_ret_sf_opgmin). With ``.ic`` the same stepping took 915 s.
 
-The bench therefore holds each cell's Q and VDDA with a behavioural source of 1 S to its level,
-scaled by a control that falls from 1 V to 0 V in the first 10 ps. Once it is 0 V the sources carry
+The bench therefore holds each cell's Q and VDDA with a behavioural source of 1 mS to its level,
+scaled by a control that falls from 1 V to 0 V in the first 10 ps. A stiffer hold costs more than
+it saves. At tt the power bench's operating point, with the same holds on its cells, converged by
+plain Newton iteration in 64 iterations at 1 mS but not at all at 10 mS or 1 S, where it took gmin
+stepping (runs opx_pow_op_g1m, opx_pow_op_g10m, opx_pow_op_g1). Once it is 0 V the sources carry
 no current and add no conductance, so the supply current is untouched. The periphery's latches and
 flops are left to the operating point, as before. Note that a start that fails, for example a
 source that holds the wrong value or an operating point that ends in ngspice's transient fallback
