@@ -58,8 +58,8 @@ def test_the_decks_save_what_the_start_check_reads():
 
 def test_every_cell_is_held_until_just_after_the_start():
     for deck, high in ((gen_benches.leakage_deck(), "{vdd}"), (gen_benches.retention_deck(), "{retention_level}")):
-        holds = [line for line in deck.splitlines() if line.startswith("b_hold_")]
-        assert len(holds) == 256 + (high != "{vdd}")
+        holds = [line for line in deck.splitlines() if line.startswith("b_hold_") and "xcell" in line.split()[1]]
+        assert len(holds) == 256
         assert not [line for line in deck.splitlines() if line.startswith(".ic")]
         for row in range(16):
             for bit in range(16):
@@ -67,3 +67,15 @@ def test_every_cell_is_held_until_just_after_the_start():
                 line = next(line for line in holds if line.split()[1] == node)
                 assert (high in line) == bool((gen_benches.stored(row) >> bit) & 1), line
         assert "v_hold hold 0 PWL(0 1 1e-11 0)" in deck
+
+
+def test_registers_and_output_latches_are_held_at_rest():
+    for deck in (gen_benches.leakage_deck(), gen_benches.retention_deck()):
+        holds = {line.split()[1]: line for line in deck.splitlines() if line.startswith("b_hold_")}
+        registers = [node for node in holds if node.startswith("xmacro.xctrl.") and node.endswith("_reg.m")]
+        latches = [node for node in holds if node.startswith("xmacro.xq") and node.endswith(".qn")]
+        assert len(registers) == 22 and len(latches) == 16
+        # a master node low registers a zero, and QN high leaves Q low
+        assert all(")-" not in holds[node] for node in registers)
+        assert all(holds[node].endswith("-{vdd})") for node in latches)
+    assert "b_hold_" not in "".join(line for line in gen_benches.power_deck().splitlines() if "_reg" in line)

@@ -355,6 +355,26 @@ def cell_states(high, supply=None):
     return lines
 
 
+def periphery_states():
+    """The registers and output latches held at rest through the operating point: A, D, READ and
+    WRITE registered low and every Q low.
+
+    In SLEEP and RET the internal clock is high, so each register's master keeps its node M in a
+    loop of its own, and each output latch keeps its state in QN. Left to the operating point they
+    came out differently with the algorithm: every A and D register high and the even Q latches set
+    by plain Newton iteration, but every register low and the even Q latches balanced at their trip
+    point after gmin stepping (runs ops_before_leak_tt, ops2_leak_tt). The standby current at tt
+    differed by 10 % between the two."""
+    lines = ["* registers and output latches start at rest: A, D and the access flops low, Q low"]
+    registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["read", "write"]
+    held = [(f"{name}_reg", f"xmacro.xctrl.x{name}_reg.m", None) for name in registers]
+    held += [(f"q{bit}", f"xmacro.xq{bit}.qn", "{vdd}") for bit in range(BITS)]
+    for name, node, level in held:
+        pull = f"(v({node})-{level})" if level else f"v({node})"
+        lines.append(f"b_hold_{name} {node} 0 I={HOLD_SIEMENS}*v(hold)*{pull}")
+    return lines
+
+
 def start_nodes():
     """Nodes that the start check of the standby and retention benches reads: VDDA and every Q."""
     return ["xmacro.vdda"] + [column_net(bit, f"xcell{row}.q") for row in range(WORDS) for bit in range(BITS)]
@@ -378,7 +398,7 @@ def leakage_deck():
              "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
              "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
              *INCLUDES, ".option num_threads=1 klu", ""]
-    lines += cell_states("{vdd}") + [""]
+    lines += cell_states("{vdd}") + periphery_states() + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd)", f"save {nodes}", "run", "rusage all",
@@ -456,7 +476,7 @@ def retention_deck():
              "* bleed, so it is held there with the cells through the operating point and let go at once.",
              *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
              f".param retention_level = {RETENTION_LEVEL}", ""]
-    lines += cell_states("{retention_level}", supply="xmacro.vdda") + [""]
+    lines += cell_states("{retention_level}", supply="xmacro.vdda") + periphery_states() + [""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
