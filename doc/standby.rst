@@ -87,7 +87,9 @@ The standby bench
 ``bench/leakage.sp`` starts with SLEEP high, so its operating point already has the reference and
 the bias off and needs no wait for VREF to rise. Every cell's Q is held at the checkerboard at the
 array's own supply through the operating point and let go 10 ps into the run, which back-drives
-nothing because the header holds VDDA at VDD in SLEEP. The holds are behavioural sources rather than
+nothing because the header holds VDDA at VDD in SLEEP. The A, D, READ and WRITE registers are held
+low and the output latches with Q low in the same way, since the standby current depends on what
+they hold and the operating point alone leaves that to chance (doc/retention.rst). The holds are behavioural sources rather than
 .ic, which costs ngspice a search over every equation of the macro for each held node at every Newton
 iteration (doc/retention.rst). The post script ``tools/standby_start.py`` reads every cell at the
 first clock edge, prints the count that are off the checkerboard as ``start_errors``, and fails the

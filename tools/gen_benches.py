@@ -324,15 +324,17 @@ def stored(word):
 
 # The holds let go this long into the run, well before the inputs first move at 1 ns
 HOLD_RELEASE = 10e-12
-# Holding conductance. Newton iteration from zero still converges with 1 mS at tt, but not with
-# 10 mS or 1 S (runs opx_pow_op_g1m, opx_pow_op_g10m, opx_pow_op_g1).
-HOLD_SIEMENS = "1e-3"
+# Holding conductance. 1 mS let plain Newton iteration converge at tt, but gmin stepping starts at
+# 1 mS on every node, and with holds that weak it failed in the standby bench at tt and ff, and the
+# retention run at tt stopped at 3 fs with its timestep too small (runs ops3_leak_tt, ops3_leak_ff,
+# ops2_ret_tt). 1 S costs gmin stepping at tt as well, under a minute.
+HOLD_SIEMENS = "1"
 
 
 def cell_states(high, supply=None):
     """Every cell's Q held at its stored word through the operating point, a one at the level high.
 
-    The holds are behavioural sources of 1 mS to each level, scaled by v(hold), which falls to 0 V
+    The holds are behavioural sources of 1 S to each level, scaled by v(hold), which falls to 0 V
     10 ps into the run and leaves neither current nor conductance behind. .ic set the same levels
     until now, but ngspice applies .ic by clearing each held node's row of the matrix, a search over
     every one of the macro's 27629 equations for each of the 257 nodes at every Newton iteration.
