@@ -73,9 +73,8 @@ def test_registers_and_output_latches_are_held_at_rest():
     for deck in (gen_benches.leakage_deck(), gen_benches.retention_deck()):
         holds = {line.split()[1]: line for line in deck.splitlines() if line.startswith("b_hold_")}
         registers = [node for node in holds if node.startswith("xmacro.xctrl.") and node.endswith("_reg.m")]
-        latches = [node for node in holds if node.startswith("xmacro.xq") and node.endswith(".qn")]
+        latches = [node for node in holds if node.startswith("xmacro.xq") and node.endswith(".qi")]
         assert len(registers) == 22 and len(latches) == 16
-        # a master node low registers a zero, and QN high leaves Q low
-        assert all(")-" not in holds[node] for node in registers)
-        assert all(holds[node].endswith("-{vdd})") for node in latches)
+        # a master node low registers a zero, and QI low leaves Q low; every hold is to ground
+        assert all(")-" not in holds[node] for node in registers + latches)
     assert "b_hold_" not in "".join(line for line in gen_benches.power_deck().splitlines() if "_reg" in line)

@@ -362,7 +362,10 @@ def periphery_states():
     WRITE registered low and every Q low.
 
     In SLEEP and RET the internal clock is high, so each register's master keeps its node M in a
-    loop of its own, and each output latch keeps its state in QN. Left to the operating point they
+    loop of its own, and each output latch keeps its state in QN and QI. Every hold here is on the
+    low node, QI rather than QN. Holding QN at VDD, where the NOR's on PMOS ties it to the supply,
+    left the supply current unconverged at tt after gmin stepping (9 nA against 579 nA in the last
+    two iterations, run opx_leak_tt_opgmin) and the standby run found no operating point at all. Left to the operating point they
     came out differently with the algorithm: every A and D register high and the even Q latches set
     by plain Newton iteration, but every register low and the even Q latches balanced at their trip
     point after gmin stepping (runs ops_before_leak_tt, ops2_leak_tt). The standby current at tt
@@ -370,7 +373,7 @@ def periphery_states():
     lines = ["* registers and output latches start at rest: A, D and the access flops low, Q low"]
     registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["read", "write"]
     held = [(f"{name}_reg", f"xmacro.xctrl.x{name}_reg.m", None) for name in registers]
-    held += [(f"q{bit}", f"xmacro.xq{bit}.qn", "{vdd}") for bit in range(BITS)]
+    held += [(f"q{bit}", f"xmacro.xq{bit}.qi", None) for bit in range(BITS)]
     for name, node, level in held:
         pull = f"(v({node})-{level})" if level else f"v({node})"
         lines.append(f"b_hold_{name} {node} 0 I={HOLD_SIEMENS}*v(hold)*{pull}")
