@@ -56,17 +56,20 @@ def test_the_decks_save_what_the_start_check_reads():
             assert f" v({node})" in write, node
 
 
-def test_every_cell_is_held_until_just_after_the_start():
-    for deck, high in ((gen_benches.leakage_deck(), "{vdd}"), (gen_benches.retention_deck(), "{retention_level}")):
-        holds = [line for line in deck.splitlines() if line.startswith("b_hold_") and "xcell" in line.split()[1]]
+def test_every_cell_is_held_by_its_low_node_until_just_after_the_start():
+    for deck in (gen_benches.leakage_deck(), gen_benches.retention_deck(), gen_benches.power_deck()):
+        holds = {line.split()[1]: line for line in deck.splitlines()
+                 if line.startswith("b_hold_") and "xcell" in line.split()[1]}
         assert len(holds) == 256
         assert not [line for line in deck.splitlines() if line.startswith(".ic")]
         for row in range(16):
             for bit in range(16):
-                node = gen_benches.column_net(bit, f"xcell{row}.q")
-                line = next(line for line in holds if line.split()[1] == node)
-                assert (high in line) == bool((gen_benches.stored(row) >> bit) & 1), line
+                low = "qb" if (gen_benches.stored(row) >> bit) & 1 else "q"
+                node = gen_benches.column_net(bit, f"xcell{row}.{low}")
+                assert holds[node].endswith(f"I=1*v(hold)*v({node})"), node
         assert "v_hold hold 0 PWL(0 1 1e-11 0)" in deck
+    vdda = [line for line in gen_benches.retention_deck().splitlines() if line.startswith("b_hold_vdda ")]
+    assert vdda == ["b_hold_vdda xmacro.vdda 0 I=1*v(hold)*(v(xmacro.vdda)-{retention_level})"]
 
 
 def test_registers_and_output_latches_are_held_at_rest():

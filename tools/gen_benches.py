@@ -283,7 +283,7 @@ def power_deck():
     lines = ["hinread power at 20 MHz, alternating read and write", HEADER,
              "* Every cell starts with the checkerboard, so none rests at its trip point.",
              *INCLUDES, ".option num_threads=1 klu", ""]
-    lines += cell_states("{vdd}") + [""]
+    lines += cell_states() + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd) v(vdd)", "run", "rusage all",
@@ -331,29 +331,28 @@ HOLD_RELEASE = 10e-12
 HOLD_SIEMENS = "1"
 
 
-def cell_states(high, supply=None):
-    """Every cell's Q held at its stored word through the operating point, a one at the level high.
+def cell_states(supply=None, level=None):
+    """Every cell held at its stored word through the operating point, and supply at level if given.
 
-    The holds are behavioural sources of 1 S to each level, scaled by v(hold), which falls to 0 V
-    10 ps into the run and leaves neither current nor conductance behind. .ic set the same levels
-    until now, but ngspice applies .ic by clearing each held node's row of the matrix, a search over
-    every one of the macro's 27629 equations for each of the 257 nodes at every Newton iteration.
-    That made an iteration of the operating point about 0.5 s instead of 16 ms, and the retention
-    bench needs about 1900 of them in gmin stepping at sf (runs before_retention_sf, opx_ret_sf_opgmin).
+    The holds are behavioural sources of 1 S to ground, scaled by v(hold), which falls to 0 V 10 ps
+    into the run and leaves neither current nor conductance behind. .ic set the cells until now, but
+    ngspice applies .ic by clearing each held node's row of the matrix, a search over every one of the
+    macro's 27629 equations for each of the 257 nodes at every Newton iteration. That made an
+    iteration of the operating point about 0.5 s instead of 16 ms, and the retention bench needs about
+    1900 of them in gmin stepping at sf (runs before_retention_sf, opx_ret_sf_opgmin).
 
-    A high Q is held at the cells' own supply, VDD in SLEEP, where the header is on, and the start
-    level of VDDA in retention, so nothing is back-driven. supply names a node to hold at high as
-    well (VDDA in retention)."""
-    lines = ["* every cell starts with the checkerboard, a one at the array's own supply",
+    Each cell is held by its low node, Q for a stored zero and QB for a one, so no hold sits on a node
+    that an on PMOS ties to the supply. Held there, the node's tolerance of a millivolt at 1.8 V meets
+    1 S, and the supply current did not converge at tt (run opx_leak_tt_opgmin, with the output
+    latches held on QN)."""
+    lines = ["* every cell starts with the checkerboard, each held by its low node",
              f"v_hold hold 0 PWL(0 1 {HOLD_RELEASE:.0e} 0)"]
-    held = [("vdda", supply, high)] if supply else []
+    if supply:
+        lines.append(f"b_hold_vdda {supply} 0 I={HOLD_SIEMENS}*v(hold)*(v({supply})-{level})")
     for row in range(WORDS):
         for bit in range(BITS):
-            level = high if (stored(row) >> bit) & 1 else None
-            held.append((f"{row}_{bit}", column_net(bit, f"xcell{row}.q"), level))
-    for name, node, level in held:
-        pull = f"(v({node})-{level})" if level else f"v({node})"
-        lines.append(f"b_hold_{name} {node} 0 I={HOLD_SIEMENS}*v(hold)*{pull}")
+            node = column_net(bit, f"xcell{row}.qb" if (stored(row) >> bit) & 1 else f"xcell{row}.q")
+            lines.append(f"b_hold_{row}_{bit} {node} 0 I={HOLD_SIEMENS}*v(hold)*v({node})")
     return lines
 
 
@@ -362,10 +361,8 @@ def periphery_states():
     WRITE registered low and every Q low.
 
     In SLEEP and RET the internal clock is high, so each register's master keeps its node M in a
-    loop of its own, and each output latch keeps its state in QN and QI. Every hold here is on the
-    low node, QI rather than QN. Holding QN at VDD, where the NOR's on PMOS ties it to the supply,
-    left the supply current unconverged at tt after gmin stepping (9 nA against 579 nA in the last
-    two iterations, run opx_leak_tt_opgmin) and the standby run found no operating point at all. Left to the operating point they
+    loop of its own, and each output latch keeps its state in QN and QI. As with the cells, every
+    hold is on the low node. Left to the operating point they
     came out differently with the algorithm: every A and D register high and the even Q latches set
     by plain Newton iteration, but every register low and the even Q latches balanced at their trip
     point after gmin stepping (runs ops_before_leak_tt, ops2_leak_tt). The standby current at tt
@@ -403,7 +400,7 @@ def leakage_deck():
              "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
              "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
              *INCLUDES, ".option num_threads=1 klu", ""]
-    lines += cell_states("{vdd}") + periphery_states() + [""]
+    lines += cell_states() + periphery_states() + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd)", f"save {nodes}", "run", "rusage all",
@@ -481,7 +478,7 @@ def retention_deck():
              "* bleed, so it is held there with the cells through the operating point and let go at once.",
              *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
              f".param retention_level = {RETENTION_LEVEL}", ""]
-    lines += cell_states("{retention_level}", supply="xmacro.vdda") + periphery_states() + [""]
+    lines += cell_states("xmacro.vdda", "{retention_level}") + periphery_states() + [""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
