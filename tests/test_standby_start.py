@@ -56,28 +56,18 @@ def test_the_decks_save_what_the_start_check_reads():
             assert f" v({node})" in write, node
 
 
-def test_every_cell_is_held_by_its_low_node_until_just_after_the_start():
-    for deck in (gen_benches.leakage_deck(), gen_benches.retention_deck(), gen_benches.power_deck()):
+def test_every_cell_is_held_at_its_word_until_just_after_the_start():
+    for deck, high in ((gen_benches.leakage_deck(), "{vdd}"), (gen_benches.retention_deck(), "{retention_level}"),
+                       (gen_benches.power_deck(), "{vdd}")):
         holds = {line.split()[1]: line for line in deck.splitlines()
                  if line.startswith("b_hold_") and "xcell" in line.split()[1]}
         assert len(holds) == 256
         assert not [line for line in deck.splitlines() if line.startswith(".ic")]
         for row in range(16):
             for bit in range(16):
-                low = "qb" if (gen_benches.stored(row) >> bit) & 1 else "q"
-                node = gen_benches.column_net(bit, f"xcell{row}.{low}")
-                assert holds[node].endswith(f"I=1*v(hold)*v({node})"), node
+                node = gen_benches.column_net(bit, f"xcell{row}.q")
+                level = f"(v({node})-{high})" if (gen_benches.stored(row) >> bit) & 1 else f"v({node})"
+                assert holds[node].endswith(f"I=v(hold)*{level}"), holds[node]
         assert "v_hold hold 0 PWL(0 1 1e-11 0)" in deck
     vdda = [line for line in gen_benches.retention_deck().splitlines() if line.startswith("b_hold_vdda ")]
-    assert vdda == ["b_hold_vdda xmacro.vdda 0 I=1*v(hold)*(v(xmacro.vdda)-{retention_level})"]
-
-
-def test_registers_and_output_latches_are_held_at_rest():
-    for deck in (gen_benches.leakage_deck(), gen_benches.retention_deck()):
-        holds = {line.split()[1]: line for line in deck.splitlines() if line.startswith("b_hold_")}
-        registers = [node for node in holds if node.startswith("xmacro.xctrl.") and node.endswith("_reg.m")]
-        latches = [node for node in holds if node.startswith("xmacro.xq") and node.endswith(".qi")]
-        assert len(registers) == 22 and len(latches) == 16
-        # a master node low registers a zero, and QI low leaves Q low; every hold is to ground
-        assert all(")-" not in holds[node] for node in registers + latches)
-    assert "b_hold_" not in "".join(line for line in gen_benches.power_deck().splitlines() if "_reg" in line)
+    assert vdda == ["b_hold_vdda xmacro.vdda 0 I=v(hold)*(v(xmacro.vdda)-{retention_level})"]

@@ -283,7 +283,7 @@ def power_deck():
     lines = ["hinread power at 20 MHz, alternating read and write", HEADER,
              "* Every cell starts with the checkerboard, so none rests at its trip point.",
              *INCLUDES, ".option num_threads=1 klu", ""]
-    lines += cell_states() + [""]
+    lines += cell_states("{vdd}") + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd) v(vdd)", "run", "rusage all",
@@ -324,56 +324,34 @@ def stored(word):
 
 # The holds let go this long into the run, well before the inputs first move at 1 ns
 HOLD_RELEASE = 10e-12
-# Holding conductance. 1 mS let plain Newton iteration converge at tt, but gmin stepping starts at
-# 1 mS on every node, and with holds that weak it failed in the standby bench at tt and ff, and the
-# retention run at tt stopped at 3 fs with its timestep too small (runs ops3_leak_tt, ops3_leak_ff,
-# ops2_ret_tt). 1 S costs gmin stepping at tt as well, under a minute.
-HOLD_SIEMENS = "1"
 
 
-def cell_states(supply=None, level=None):
-    """Every cell held at its stored word through the operating point, and supply at level if given.
+def cell_states(high, supply=None):
+    """Every cell's Q held at its stored word through the operating point, a one at the level high.
 
-    The holds are behavioural sources of 1 S to ground, scaled by v(hold), which falls to 0 V 10 ps
-    into the run and leaves neither current nor conductance behind. .ic set the cells until now, but
-    ngspice applies .ic by clearing each held node's row of the matrix, a search over every one of the
-    macro's 27629 equations for each of the 257 nodes at every Newton iteration. That made an
-    iteration of the operating point about 0.5 s instead of 16 ms, and the retention bench needs about
-    1900 of them in gmin stepping at sf (runs before_retention_sf, opx_ret_sf_opgmin).
+    The holds are behavioural sources of 1 S to each level, scaled by v(hold), which falls to 0 V
+    10 ps into the run and leaves neither current nor conductance behind. .ic set the same levels
+    until now, but ngspice applies .ic by clearing each held node's row of the matrix, a search over
+    every one of the macro's 27629 equations for each of the 257 nodes at every Newton iteration.
+    That made an iteration of the operating point about 0.5 s instead of 16 ms, and the retention
+    bench needs about 1900 of them in gmin stepping at sf (runs before_retention_sf, opx_ret_sf_opgmin).
+    Holds of 1 mS failed gmin stepping, which starts at 1 mS on every node (runs ops2_ret_tt,
+    ops3_leak_tt).
 
-    Each cell is held by its low node, Q for a stored zero and QB for a one, so no hold sits on a node
-    that an on PMOS ties to the supply. Held there, the node's tolerance of a millivolt at 1.8 V meets
-    1 S, and the supply current did not converge at tt (run opx_leak_tt_opgmin, with the output
-    latches held on QN)."""
-    lines = ["* every cell starts with the checkerboard, each held by its low node",
+    A high Q is held at the cells' own supply, VDD in SLEEP, where the header is on, and the start
+    level of VDDA in retention, so nothing is back-driven. supply names a node to hold at high as
+    well (VDDA in retention). The registers and output latches are left to the operating point: held
+    at rest as well, the standby bench found no operating point at tt (run ops5_leak_tt)."""
+    lines = ["* every cell starts with the checkerboard, a one at the array's own supply",
              f"v_hold hold 0 PWL(0 1 {HOLD_RELEASE:.0e} 0)"]
-    if supply:
-        lines.append(f"b_hold_vdda {supply} 0 I={HOLD_SIEMENS}*v(hold)*(v({supply})-{level})")
+    held = [("vdda", supply, high)] if supply else []
     for row in range(WORDS):
         for bit in range(BITS):
-            node = column_net(bit, f"xcell{row}.qb" if (stored(row) >> bit) & 1 else f"xcell{row}.q")
-            lines.append(f"b_hold_{row}_{bit} {node} 0 I={HOLD_SIEMENS}*v(hold)*v({node})")
-    return lines
-
-
-def periphery_states():
-    """The registers and output latches held at rest through the operating point: A, D, READ and
-    WRITE registered low and every Q low.
-
-    In SLEEP and RET the internal clock is high, so each register's master keeps its node M in a
-    loop of its own, and each output latch keeps its state in QN and QI. As with the cells, every
-    hold is on the low node. Left to the operating point they
-    came out differently with the algorithm: every A and D register high and the even Q latches set
-    by plain Newton iteration, but every register low and the even Q latches balanced at their trip
-    point after gmin stepping (runs ops_before_leak_tt, ops2_leak_tt). The standby current at tt
-    differed by 10 % between the two."""
-    lines = ["* registers and output latches start at rest: A, D and the access flops low, Q low"]
-    registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["read", "write"]
-    held = [(f"{name}_reg", f"xmacro.xctrl.x{name}_reg.m", None) for name in registers]
-    held += [(f"q{bit}", f"xmacro.xq{bit}.qi", None) for bit in range(BITS)]
+            level = high if (stored(row) >> bit) & 1 else None
+            held.append((f"{row}_{bit}", column_net(bit, f"xcell{row}.q"), level))
     for name, node, level in held:
         pull = f"(v({node})-{level})" if level else f"v({node})"
-        lines.append(f"b_hold_{name} {node} 0 I={HOLD_SIEMENS}*v(hold)*{pull}")
+        lines.append(f"b_hold_{name} {node} 0 I=v(hold)*{pull}")
     return lines
 
 
@@ -400,7 +378,7 @@ def leakage_deck():
              "* SLEEP is high from the start, so the operating point already has the reference and bias off. CLK",
              "* runs at 20 MHz and EN, WE, A and D toggle as for accesses, which SLEEP must block.",
              *INCLUDES, ".option num_threads=1 klu", ""]
-    lines += cell_states() + periphery_states() + [""]
+    lines += cell_states("{vdd}") + [""]
     lines += supply(schedule) + [""] + input_sources(schedule) + [""] + static_pins(schedule.settings) + [""]
     lines += macro_instance() + ["", f".tran 1n {stop:.4e}", "",
                                  ".control", "save i(v_dd)", f"save {nodes}", "run", "rusage all",
@@ -478,7 +456,7 @@ def retention_deck():
              "* bleed, so it is held there with the cells through the operating point and let go at once.",
              *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
              f".param retention_level = {RETENTION_LEVEL}", ""]
-    lines += cell_states("xmacro.vdda", "{retention_level}") + periphery_states() + [""]
+    lines += cell_states("{retention_level}", supply="xmacro.vdda") + [""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
