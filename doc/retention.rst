@@ -324,25 +324,29 @@ iteration took about 0.5 s at sf instead of 16 ms. Gmin stepping without the hol
 iterations and 31 s (run opx_ret_sf_opgmin). With ``.ic`` the same stepping took 915 s.
 
 The bench therefore holds each cell's Q and VDDA with a behavioural source of 1 S to its level,
-scaled by a control that falls from 1 V to 0 V in the first 10 ps. Such holds stop plain Newton
-iteration from converging even at tt, where the ``.ic`` version needed none of the gmin stepping
-that the holds now take (57 iterations in run ops_before_ret_tt against 922 in ops_ret_tt, 23 s).
-Weaker holds do not pay. The power bench's operating point with holds of 1 mS converged by plain
-Newton iteration at tt (run opx_pow_op_g1m, 10 mS and 1 S did not), but gmin stepping starts at
-1 mS on every node, and with such holds it failed in the standby bench at tt and ff, and the
-retention run at tt stopped 3 fs into its transient with its timestep too small (runs
-ops3_leak_tt, ops3_leak_ff and ops2_ret_tt). Once it is 0 V the sources carry
-no current and add no conductance, so the supply current is untouched.
+scaled by a control that falls from 1 V to 0 V in the first 10 ps. Once it is 0 V the sources
+carry no current and add no conductance, so the supply current is untouched. A start that fails,
+for example a hold at the wrong value or an operating point that ends in ngspice's transient
+fallback with the cells let go, shows as start errors, so such a run cannot pass.
 
-The registers and output latches are held the same way, at rest: the master node of every A, D,
-READ and WRITE register low and every output latch with Q low. In RET and SLEEP the internal clock
-is high, so these are loops that keep whatever the operating point gives them, and what it gave
-depended on the algorithm. In the standby bench at tt, plain Newton iteration left every A and D
-register high and the even Q latches set, while gmin stepping left every register low and the even
-Q latches balanced at their trip point (runs ops_before_leak_tt and ops2_leak_tt), and the standby
-current differed by 10 %. Note that a start that fails, for example a
-source that holds the wrong value or an operating point that ends in ngspice's transient fallback
-with the cells let go, shows as start errors, so such a run cannot pass.
+Such holds stop plain Newton iteration from converging even at tt, where the ``.ic`` version
+needed no gmin stepping (57 iterations in run ops_before_ret_tt against 922 and 23 s in
+ops_ret_tt). Weaker holds do not pay. With holds of 1 mS the power bench's operating point
+converged by plain Newton iteration at tt (run opx_pow_op_g1m, where 10 mS and 1 S did not), but
+gmin stepping starts at 1 mS on every node. With such holds it failed in the standby bench at tt
+and ff, and the retention run at tt stopped 3 fs into its transient with its timestep too small
+(runs ops3_leak_tt, ops3_leak_ff and ops2_ret_tt).
+
+The registers and output latches are left to the operating point, as they were with ``.ic``. In
+RET and SLEEP the internal clock is high, so each is a loop that keeps what the operating point
+gives it, and that depends on the algorithm. In the standby bench at tt, plain Newton iteration
+left every A and D register high and the even output latches set, while gmin stepping left every
+register low and the even latches balanced at their trip point (runs ops_before_leak_tt and
+ops2_leak_tt), and the standby current differed by 10 %. Holding them at rest as well (every
+register low, every Q low) settled that at ff, where the operating point then took 69 plain
+Newton iterations (run ops4_leak_ff), but at tt the standby bench found no operating point by
+gmin or source stepping, whether the latches were held on QN or QI and the cells on Q or QB (runs
+ops4_leak_tt and ops5_leak_tt), so those holds were taken out again.
 
 .. list-table:: Retention bench at sf before and after the change of start and step
    :header-rows: 1
