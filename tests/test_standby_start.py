@@ -71,3 +71,14 @@ def test_every_cell_is_held_at_its_word_until_just_after_the_start():
         assert "v_hold hold 0 PWL(0 1 1e-11 0)" in deck
     vdda = [line for line in gen_benches.retention_deck().splitlines() if line.startswith("b_hold_vdda ")]
     assert vdda == ["b_hold_vdda xmacro.vdda 0 I=v(hold)*(v(xmacro.vdda)-{retention_level})"]
+
+
+def test_the_retention_bench_holds_its_registers_and_output_latches_at_rest():
+    holds = {line.split()[1]: line for line in gen_benches.retention_deck().splitlines() if line.startswith("b_hold_")}
+    registers = [node for node in holds if node.startswith("xmacro.xctrl.") and node.endswith("_reg.m")]
+    latches = [node for node in holds if node.startswith("xmacro.xq") and node.endswith(".qn")]
+    assert len(registers) == 22 and len(latches) == 16
+    # a master node low registers a zero, and QN high leaves Q low
+    assert all(holds[node].endswith(f"I=v(hold)*v({node})") for node in registers)
+    assert all(holds[node].endswith(f"I=v(hold)*(v({node})-{{vdd}})") for node in latches)
+    assert not [line for line in gen_benches.leakage_deck().splitlines() if line.startswith("b_hold_") and "_reg" in line]

@@ -340,8 +340,7 @@ def cell_states(high, supply=None):
 
     A high Q is held at the cells' own supply, VDD in SLEEP, where the header is on, and the start
     level of VDDA in retention, so nothing is back-driven. supply names a node to hold at high as
-    well (VDDA in retention). The registers and output latches are left to the operating point: held
-    at rest as well, the standby bench found no operating point at tt (run ops5_leak_tt)."""
+    well (VDDA in retention)."""
     lines = ["* every cell starts with the checkerboard, a one at the array's own supply",
              f"v_hold hold 0 PWL(0 1 {HOLD_RELEASE:.0e} 0)"]
     held = [("vdda", supply, high)] if supply else []
@@ -349,6 +348,29 @@ def cell_states(high, supply=None):
         for bit in range(BITS):
             level = high if (stored(row) >> bit) & 1 else None
             held.append((f"{row}_{bit}", column_net(bit, f"xcell{row}.q"), level))
+    for name, node, level in held:
+        pull = f"(v({node})-{level})" if level else f"v({node})"
+        lines.append(f"b_hold_{name} {node} 0 I=v(hold)*{pull}")
+    return lines
+
+
+def periphery_states():
+    """The registers and output latches of the retention bench held at rest through the operating
+    point: A, D, READ and WRITE registered low and every Q low.
+
+    In RET the internal clock is high, so each register's master keeps its node M in a loop of its
+    own, and each output latch keeps its state in QN. Left to the operating point they come out as
+    its algorithm leaves them. At ss and fs, where the holds let plain Newton iteration converge,
+    output latches came out balanced at their trip point. At ss one took more than a cycle to settle,
+    which counted 64 errors in the held cycles, and the retention current read 0.0192 uA at ss and
+    0.0684 uA at fs against 0.0024 and 0.044 uA with .ic (runs ops7_ret_ss, ops7_ret_fs).
+
+    The standby bench does without: with these holds its operating point failed at tt by gmin and
+    source stepping alike (runs ops4_leak_tt, ops5_leak_tt)."""
+    lines = ["* registers and output latches start at rest: A, D and the access flops low, Q low"]
+    registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["read", "write"]
+    held = [(f"{name}_reg", f"xmacro.xctrl.x{name}_reg.m", None) for name in registers]
+    held += [(f"q{bit}", f"xmacro.xq{bit}.qn", "{vdd}") for bit in range(BITS)]
     for name, node, level in held:
         pull = f"(v({node})-{level})" if level else f"v({node})"
         lines.append(f"b_hold_{name} {node} 0 I=v(hold)*{pull}")
@@ -407,7 +429,9 @@ RET_AFTER_READ = "{vdd > 1.9 ? 1.6e-9 : (vdd > 1.7 ? 2.5e-9 : 3.7e-9)}"
 # tt 1.116, ss 0.947, ff 1.298, sf 0.995, fs 0.965 V). A deck parameter sees the supply but not the
 # temperature, so the three corners at 1.62 V start at the lowest of their levels and drift up.
 RETENTION_LEVEL = "{vdd > 1.9 ? 1.298 : (vdd > 1.7 ? 1.116 : 0.947)}"
-RETENTION_MAX_STEP = "20n"
+# Steps of 20 ns in the waits cut the transient by 8 % at sf but moved entry_wde_after_wwl_ns by
+# 3 % at tt (runs ops_ret_tt, ops7_ret5n_tt), so the waits keep 5 ns
+RETENTION_MAX_STEP = "5n"
 
 
 def retention_schedule():
@@ -456,7 +480,7 @@ def retention_deck():
              "* bleed, so it is held there with the cells through the operating point and let go at once.",
              *INCLUDES, ".option num_threads=1 klu", f".param ret_after_read = {RET_AFTER_READ}",
              f".param retention_level = {RETENTION_LEVEL}", ""]
-    lines += cell_states("{retention_level}", supply="xmacro.vdda") + [""]
+    lines += cell_states("{retention_level}", supply="xmacro.vdda") + periphery_states() + [""]
     # The last rise of RET follows the entry read's LAT at the corner, so its time is an expression
     entry = schedule.clock_rise(marks["entry_read"])
     pins = static_pins(schedule.settings)
