@@ -306,7 +306,7 @@ Errors count every cell that is off the checkerboard at the first clock edge, ev
 read after a wait, every wordline that rises in a held cycle and every Q bit that leaves the last
 read's data there. The cells at the start are also printed alone as ``start_errors``. The wake time
 is from RET falling to the first read from which every later read is right, so it is known to
-480 ns. The two quiet waits run at steps of up to 20 ns.
+480 ns.
 
 Start of the bench
 ------------------
@@ -337,42 +337,90 @@ gmin stepping starts at 1 mS on every node. With such holds it failed in the sta
 and ff, and the retention run at tt stopped 3 fs into its transient with its timestep too small
 (runs ops3_leak_tt, ops3_leak_ff and ops2_ret_tt).
 
-The registers and output latches are left to the operating point, as they were with ``.ic``. In
-RET and SLEEP the internal clock is high, so each is a loop that keeps what the operating point
-gives it, and that depends on the algorithm. In the standby bench at tt, plain Newton iteration
-left every A and D register high and the even output latches set, while gmin stepping left every
-register low and the even latches balanced at their trip point (runs ops_before_leak_tt and
-ops2_leak_tt), and the standby current differed by 10 %. Holding them at rest as well (every
-register low, every Q low) settled that at ff, where the operating point then took 69 plain
-Newton iterations (run ops4_leak_ff), but at tt the standby bench found no operating point by
-gmin or source stepping, whether the latches were held on QN or QI and the cells on Q or QB (runs
-ops4_leak_tt and ops5_leak_tt), so those holds were taken out again.
+The registers and output latches are held the same way, at rest: the master node of every A, D,
+READ and WRITE register low and every output latch with Q low. In RET and SLEEP the internal clock
+is high, so each of them is a loop that keeps what the operating point gives it, and that depends
+on the algorithm. With the cells alone held, plain Newton iteration converged at ss and fs and left
+output latches balanced at their trip point. At ss one of them took over a cycle to settle, which
+counted 64 errors in the held cycles, and the retention current read 0.0192 uA at ss and
+0.0684 uA at fs, against 0.0024 and 0.044 uA with ``.ic`` (runs ops7_ret_ss and ops7_ret_fs).
 
-.. list-table:: Retention bench at sf before and after the change of start and step
+The standby bench holds only its cells. With the registers and latches held as well its operating
+point converged at ff in 69 plain Newton iterations (run ops4_leak_ff), but failed at tt by gmin
+and source stepping alike, whether the latches were held on QN or QI and the cells on Q or QB (runs
+ops4_leak_tt and ops5_leak_tt). Left to gmin stepping, its registers came out low and its even
+output latches at their trip point at tt, where plain Newton iteration with ``.ic`` had left every
+A and D register high and those latches set, and the standby current at tt fell by 10 % (runs
+ops_before_leak_tt and ops_leak_tt).
+
+Steps of 20 ns in the quiet waits cut the transient by 8 % at sf but moved entry_wde_after_wwl_ns
+by 3 % at tt (0.5899 ns at 5 ns steps and 0.5702 ns at 20 ns, runs ops7_ret5n_tt and ops_ret_tt,
+both without the register and latch holds), so the waits keep steps of 5 ns.
+
+.. list-table:: Retention bench with .ic (before) and with the holds (after)
    :header-rows: 1
 
-   * - Run
+   * - Corner, run
      - Operating point (iterations, s)
      - Transient (iterations, points, rejected, s)
      - retention_ua
      - entry_wde_after_wwl_ns
-     - errors, wake_ns
-   * - .ic, 5 ns steps (before_retention_sf, profiled outside the project)
+     - errors, start_errors, wake_ns
+   * - sf, before (before_retention_sf, profiled outside the project)
      - 1899, 915
      - 19211, 3863, 560, 558
      - 0.0213508
      - 0.7257
-     - 0, 470
-   * - holds, 20 ns steps (ops_ret_sf)
-     - 1919, 47
-     - 17739, 3331, 581, 516
-     - 0.0213502
-     - 0.7251
-     - 0, 470
+     - 0, -, 470
+   * - sf, after (ops8_ret_sf)
+     - 1749, 49
+     - 19287, 3895, 578, 468
+     - 0.0213164
+     - 0.7262
+     - 0, 0, 470
+   * - tt, before (ops_before_ret_tt)
+     - 57, 17
+     - 17839, 3894, 569, 404
+     - 0.0196169
+     - 0.6216
+     - 0, -, 470
+   * - tt, after (ops8_ret_tt)
+     - 1898, 50
+     - 17976, 3929, 590, 422
+     - 0.0196123
+     - 0.5023
+     - 0, 0, 470
+   * - ss, after (ops8_ret_ss)
+     - 984, 23
+     - 18616, 3955, 602, 462
+     - 0.00240329
+     - 0.8120
+     - 0, 0, 470
+   * - ff, after (ops8_ret_ff)
+     - 1307, 33
+     - 18029, 3932, 533, 442
+     - 0.0781355
+     - 0.3976
+     - 0, 0, 470
+   * - fs, after (ops8_ret_fs)
+     - 5368, 142
+     - 17379, 3831, 566, 421
+     - 0.061987
+     - 0.7471
+     - 0, 0, 470
 
-At tt, ss and fs the bench read every bit right, held every blocked cycle and woke within its
-first read, 470 ns after RET fell (runs r9_retention, with the current window before its
-correction). The figures at every corner come from the clean-clone CI and are in the README.
+At fs the operating point failed by gmin and by source stepping, and ngspice's transient fallback
+found it, with every hold in place (run ops8_ret_fs). The current at fs is 41 % above the
+0.044 uA of the clean-clone CI of commit bda4ea0, which ran an earlier deck, and no run of the
+present deck with ``.ic`` was made at fs, so the change is not yet explained. At ss and ff the
+currents are within 0.2 % of that CI (0.0024 and 0.078 uA), and entry_wde_after_wwl_ns at ff is
+within 1 % of its 0.40 ns.
+
+entry_wde_after_wwl_ns moves by tens of picoseconds with anything that changes the time steps. At
+tt it read 0.6216 ns with ``.ic``, 0.5899 and 0.5702 ns with the cells held at steps of 5 and
+20 ns, and 0.6148 and 0.5023 ns with the registers and latches held as well at steps of 20 and
+5 ns (runs ops_before_ret_tt, ops7_ret5n_tt, ops_ret_tt, ops4_ret_tt and ops8_ret_tt). The row
+asks for more than 0 ns.
 
 What was not run
 ----------------
