@@ -287,9 +287,9 @@ SLEEP and RET should be set with EN low. An access already running when either r
 
 The whole-macro retention bench (``bench/retention.sp``, post ``tools/measure.py retention``) runs
 once a corner on the extracted column and carries every retention figure of the macro. It starts in
-RET with VDDA at the corner's level from the level bench, given by .ic and released once the
-operating point is found, and with every cell's Q at the checkerboard by .ic at that same level. It
-then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A and D changing in a four-cycle
+RET with VDDA at the corner's level from the level bench and every cell's Q at the checkerboard at
+that same level. Both are held there through the operating point and let go 10 ps into the run (see
+the start of the bench below). It then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A and D changing in a four-cycle
 pattern of two writes, a read and an idle cycle. The supply current is averaged over one whole
 period of that pattern, from 1 ns after a clock edge to 1 ns after the edge four cycles later, so
 that the charge each pin edge couples onto the supply through the gates' overlap capacitance comes
@@ -302,13 +302,125 @@ then writes A5A5 with RET rising 1 ns after that write's clock edge, holds three
 LAT (1.6 ns after CLK at 1.98 V, 2.5 ns at 1.8 V and 3.7 ns at 1.62 V), followed by three held
 cycles in which Q must keep FFFF.
 
-Errors count every wrong bit of a read after a wait, every wordline that rises in a held cycle and
-every Q bit that leaves the last read's data there. The wake time is from RET falling to the first
-read from which every later read is right, so it is known to 480 ns.
+Errors count every cell that is off the checkerboard at the first clock edge, every wrong bit of a
+read after a wait, every wordline that rises in a held cycle and every Q bit that leaves the last
+read's data there. The cells at the start are also printed alone as ``start_errors``. The wake time
+is from RET falling to the first read from which every later read is right, so it is known to
+480 ns.
 
-At tt, ss and fs the bench read every bit right, held every blocked cycle and woke within its
-first read, 470 ns after RET fell (runs r9_retention, with the current window before its
-correction). The figures at every corner come from the clean-clone CI and are in the README.
+Start of the bench
+------------------
+
+In RET the operating point of the whole macro needs gmin stepping at tt and at sf, about 900 and
+1900 Newton iterations (runs ops_ret_tt and ops_ret_sf). Plain Newton iteration from zero diverges: at sf
+after its 100 iterations 1707 nodes had not converged and some control nodes stood at 1e16 V (run
+opx_ret_sf_op, an ``op`` with gmin stepping, source stepping and the transient operating point
+turned off, so that ngspice lists the nodes that failed). Holding the cells and VDDA by sources
+instead changed nothing (run opx_ret_sf_opv), so the held nodes are not what sends Newton astray.
+
+What made the operating point slow was the way ngspice holds ``.ic`` nodes. Each load of the matrix
+clears the row of every such node by a search over all 27629 equations, so with 257 nodes an
+iteration took about 0.5 s at sf instead of 16 ms. Gmin stepping without the holds took 1895
+iterations and 31 s (run opx_ret_sf_opgmin). With ``.ic`` the same stepping took 915 s.
+
+The bench therefore holds each cell's Q and VDDA with a behavioural source of 1 S to its level,
+scaled by a control that falls from 1 V to 0 V in the first 10 ps. Once it is 0 V the sources
+carry no current and add no conductance, so the supply current is untouched. A start that fails,
+for example a hold at the wrong value or an operating point that ends in ngspice's transient
+fallback with the cells let go, shows as start errors, so such a run cannot pass.
+
+Such holds stop plain Newton iteration from converging even at tt, where the ``.ic`` version
+needed no gmin stepping (57 iterations in run ops_before_ret_tt against 922 and 23 s in
+ops_ret_tt). Weaker holds do not pay. With holds of 1 mS the power bench's operating point
+converged by plain Newton iteration at tt (run opx_pow_op_g1m, where 10 mS and 1 S did not), but
+gmin stepping starts at 1 mS on every node. With such holds it failed in the standby bench at tt
+and ff, and the retention run at tt stopped 3 fs into its transient with its timestep too small
+(runs ops3_leak_tt, ops3_leak_ff and ops2_ret_tt).
+
+The registers and output latches are held the same way, at rest: the master node of every A, D,
+READ and WRITE register low and every output latch with Q low. In RET and SLEEP the internal clock
+is high, so each of them is a loop that keeps what the operating point gives it, and that depends
+on the algorithm. With the cells alone held, plain Newton iteration converged at ss and fs and left
+output latches balanced at their trip point. At ss one of them took over a cycle to settle, which
+counted 64 errors in the held cycles, and the retention current read 0.0192 uA at ss and
+0.0684 uA at fs, against 0.0024 and 0.044 uA with ``.ic`` (runs ops7_ret_ss and ops7_ret_fs).
+
+The standby bench holds only its cells. With the registers and latches held as well its operating
+point converged at ff in 69 plain Newton iterations (run ops4_leak_ff), but failed at tt by gmin
+and source stepping alike, whether the latches were held on QN or QI and the cells on Q or QB (runs
+ops4_leak_tt and ops5_leak_tt). Left to gmin stepping, its registers came out low and its even
+output latches at their trip point at tt, where plain Newton iteration with ``.ic`` had left every
+A and D register high and those latches set, and the standby current at tt fell by 10 % (runs
+ops_before_leak_tt and ops_leak_tt).
+
+Steps of 20 ns in the quiet waits cut the transient by 8 % at sf but moved entry_wde_after_wwl_ns
+by 3 % at tt (0.5899 ns at 5 ns steps and 0.5702 ns at 20 ns, runs ops7_ret5n_tt and ops_ret_tt,
+both without the register and latch holds), so the waits keep steps of 5 ns.
+
+.. list-table:: Retention bench with .ic (before) and with the holds (after)
+   :header-rows: 1
+
+   * - Corner, run
+     - Operating point (iterations, s)
+     - Transient (iterations, points, rejected, s)
+     - retention_ua
+     - entry_wde_after_wwl_ns
+     - errors, start_errors, wake_ns
+   * - sf, before (before_retention_sf, profiled outside the project)
+     - 1899, 915
+     - 19211, 3863, 560, 558
+     - 0.0213508
+     - 0.7257
+     - 0, -, 470
+   * - sf, after (ops8_ret_sf)
+     - 1749, 49
+     - 19287, 3895, 578, 468
+     - 0.0213164
+     - 0.7262
+     - 0, 0, 470
+   * - tt, before (ops_before_ret_tt)
+     - 57, 17
+     - 17839, 3894, 569, 404
+     - 0.0196169
+     - 0.6216
+     - 0, -, 470
+   * - tt, after (ops8_ret_tt)
+     - 1898, 50
+     - 17976, 3929, 590, 422
+     - 0.0196123
+     - 0.5023
+     - 0, 0, 470
+   * - ss, after (ops8_ret_ss)
+     - 984, 23
+     - 18616, 3955, 602, 462
+     - 0.00240329
+     - 0.8120
+     - 0, 0, 470
+   * - ff, after (ops8_ret_ff)
+     - 1307, 33
+     - 18029, 3932, 533, 442
+     - 0.0781355
+     - 0.3976
+     - 0, 0, 470
+   * - fs, after (ops8_ret_fs)
+     - 5368, 142
+     - 17379, 3831, 566, 421
+     - 0.061987
+     - 0.7471
+     - 0, 0, 470
+
+At fs the operating point failed by gmin and by source stepping, and ngspice's transient fallback
+found it, with every hold in place (run ops8_ret_fs). The current at fs is 41 % above the
+0.044 uA of the clean-clone CI of commit bda4ea0, which ran an earlier deck, and no run of the
+present deck with ``.ic`` was made at fs, so the change is not yet explained. At ss and ff the
+currents are within 0.2 % of that CI (0.0024 and 0.078 uA), and entry_wde_after_wwl_ns at ff is
+within 1 % of its 0.40 ns.
+
+entry_wde_after_wwl_ns moves by tens of picoseconds with anything that changes the time steps. At
+tt it read 0.6216 ns with ``.ic``, 0.5899 and 0.5702 ns with the cells held at steps of 5 and
+20 ns, and 0.6148 and 0.5023 ns with the registers and latches held as well at steps of 20 and
+5 ns (runs ops_before_ret_tt, ops7_ret5n_tt, ops_ret_tt, ops4_ret_tt and ops8_ret_tt). The row
+asks for more than 0 ns.
 
 What was not run
 ----------------
