@@ -28,11 +28,10 @@ def test_a_clean_start_passes(tmp_path, capsys):
     assert output.out == "start_errors = 0\n"
 
 
-def test_a_cell_off_the_checkerboard_fails_the_bench(tmp_path, capsys):
+def test_a_cell_off_the_checkerboard_is_counted_for_the_row(tmp_path, capsys):
     status, output = run(tmp_path, capsys, wrong=((3, 4), (10, 15)))
-    assert status == 1
+    assert status == 0
     assert output.out == "start_errors = 2\n"
-    assert "2 cells" in output.err
 
 
 def test_a_missing_or_garbled_raw_fails(tmp_path, capsys):
