@@ -7,14 +7,16 @@ PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/hinread.toml
 # Benches with no row (read timing, settling in the macro, standby split) and the datasheet's variants
 EXTRA := datasheet/hinread_datasheet.toml
-# A whole-macro run on the extracted column holds about 3.9 GB and a column run 1.6 GB, so the two
-# configurations run one after the other: six column runs at once, then five macro-size runs.
-JOBS ?= 5
-COLUMN_JOBS ?= 6
+# Runs started at once stay within 16 GB of the machine's 24. A whole-macro run holds about 3.55 GB
+# from its start (the kit's models are expanded for every device) and a column run about 1.42 GB, so
+# the two configurations run one after the other: eight column runs at once (11.4 GB), then four
+# runs of the macro configuration (14.2 GB when all four are whole-macro runs).
+JOBS ?= 4
+COLUMN_JOBS ?= 8
 
-.PHONY: test pytest signoff signoff-macro signoff-column pending netlists tables checkerboard settle corners crossings timing
+.PHONY: test pytest signoff signoff-macro signoff-column cpu pending netlists tables checkerboard settle corners crossings timing
 
-test: pytest signoff pending
+test: pytest signoff cpu pending
 
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
@@ -39,6 +41,12 @@ signoff-macro:
 
 signoff-column:
 	signoff run signoff/hinread_column.toml -j $(COLUMN_JOBS) > build/signoff_column.log 2>&1 || true
+
+# ngspice's own count of iterations, time points and time for every run that sign-off made. A report,
+# not a gate, so a table that cannot be made is said and the test goes on.
+cpu: $(VENV)/bin/python
+	$(PYTHON) tools/cpu_table.py build/signoff/hinread_column build/signoff/hinread \
+		|| echo "cpu: no CPU table, see the message above"
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -175,7 +175,7 @@ def deck():
     lines += circuit(rows)
     lines += ["", "* 1 ns output step, which also caps the internal step between edges",
               f".tran 1n {timing.stop:.4e}", "",
-              ".control", f"save {nodes}", "run", "set filetype=binary", f"write column.raw {nodes}", ".endc", ".end"]
+              ".control", f"save {nodes}", "run", "rusage all", "set filetype=binary", f"write column.raw {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
