@@ -1,111 +1,172 @@
 CPU by bench
 ============
 
-CI runs all of ``signoff run`` on both configurations in ``signoff/``, and a machine of this kind
-may have only 2 cores, where ``.ci/run`` must end within 120 minutes. The CPU minutes of
-``make test`` are therefore the budget that matters, not the wall time on 8 cores. ``.ci/run``
-prints them at its end, from the user and system time of every process that ``make test`` waited
-for, ngspice runs included.
+CI runs all of ``signoff run`` on both configurations in ``signoff/``. A machine of this kind may
+have only 2 cores, where ``.ci/run`` must still end within 120 minutes, so the CPU minutes of
+``make test`` are the budget that matters (240 aimed at), and on 8 cores the run should end within
+60 minutes with no single run over 30. ``.ci/run`` prints the CPU minutes of ``make test``, and
+``make test`` prints a table by bench from ngspice's own ``rusage all`` block, which every deck
+prints after its run (``tools/cpu_table.py``: Newton iterations of the operating point and of the
+transient, time points, rejected points and elapsed time of each one-thread run).
 
-The table gives the CPU of one run of each bench, as measured with ``/usr/bin/time`` around
-``signoff sim`` (user and system time) on this machine with other runs beside it, and the runs that
-CI makes of it. "Last CI" is the clean-clone run of the design before the hvt devices and the
-retention mode, as its log was read then.
+Where the time goes
+-------------------
 
-.. list-table:: CPU minutes by bench
+A whole-macro run spends about 78 % of its time evaluating devices: about 30 ms a Newton iteration
+for the 27629 equations of the macro with the extracted column, 5.3 iterations a time point and
+about 150 time points a 20 ns cycle, of which a fifth are rejected by the truncation error (a larger
+iteration limit rejected exactly as many, run lead_s2_itl_tt). The cost therefore follows the number
+of simulated cycles. Solver options are no way out: device bypass, a looser abstol or vntol and
+``uic`` each moved a figure by more than 1 % (doc/failures.rst, "CI budget").
+
+The operating point was the other large item. The cold corners need gmin stepping, because plain
+Newton iteration from zero diverges there, and ``.ic`` made each iteration of it about 0.48 s instead
+of 16 ms, since ngspice clears each held node's row of the matrix with a search over every equation
+(runs before_retention_sf, opx_ret_sf_opgmin). The standby, retention and power benches now hold
+their cells through 1 S behavioural sources that let go 10 ps into the run.
+
+Memory bounds how many runs go at once. A whole-macro run holds about 3.55 GB from its start and a
+column run about 1.42 GB, because the kit's models are expanded for every device. ``make test`` runs
+the two configurations side by side, four runs of the macro configuration and two column runs, which
+is 17.0 GB when all four are whole-macro runs. Within 16 GB, one configuration after the other
+(eight column runs, then four) would take about 107 minutes on 8 cores by the figures below.
+
+One run of each bench
+---------------------
+
+Each figure is one profiled run with other runs beside it on the same 8 cores (elapsed minutes of a
+one-thread run, which is its CPU). "Before" is the design as it landed with the retention mode,
+"after" is the present benches.
+
+.. list-table::
    :header-rows: 1
 
-   * - Bench (configuration)
+   * - Bench, corner
      - Runs in CI
-     - One run, now (run)
-     - In CI, now
-     - Last CI
-   * - column (column)
-     - 45: 5 corners, 20 mismatch samples at ss and at sf
-     - 2.9 at tt (h1_old2_column_tt)
-     - about 120
-     - 118
-   * - macro
+     - Run
+     - Operating-point iterations
+     - Transient iterations
+     - Time points (rejected)
+     - CPU minutes
+   * - macro, tt, before
      - 5
-     - 26.7 (r7_macro, five side by side)
-     - about 130
-     - 109
-   * - bounce
+     - before_macro_tt
+     - 62
+     - 55660
+     - 10526 (2256)
+     - 21.2
+   * - supply steps (bounce), tt, before
      - 5
-     - not measured again
-     - about 30
-     - 30
-   * - retention
+     - cm_b_old_tt
+     - 62
+     - 13512
+     - 2604 (543)
+     - 5.6
+   * - macro with the supply steps and four all-zeros reads, tt, after
      - 5
-     - 11.2 at ff (r5_retention_ff), before the last trim of its reads; the sf run took over
-       24 minutes in two runs, one of them in the clean-clone CI of commit bda4ea0
-     - 60 to 80
-     - -
-   * - retention_level
+     - cm_final_macro_tt
+     - 62
+     - 68602
+     - 12996 (2793)
+     - 27.9
+   * - the same at ss, ff, sf, fs, after
+     -
+     - m15_macro_C
+     - 2379, 68, 869, 94
+     - 70303, 69844, 74552, 66239
+     - 12880, 13377, 12723, 12626
+     - 27.4, 27.1, 28.6, 25.4
+   * - column, tt, before and after (unchanged)
+     - 45
+     - before_column_tt
+     - 5521
+     - 17866
+     - 3459 (697)
+     - 3.2
+   * - column, ss and sf
+     -
+     - cpuc_before_ss, cpuc_before_sf
+     - 799, 2452
+     - 17791, 19539
+     - 3300, 3410
+     - 2.7, 3.1
+   * - retention, sf, before
      - 5
-     - 0.5 to 0.7 (ret2_retention_level_C)
-     - 2.9
-     - -
-   * - retention_snm
-     - 150: 30 samples at 5 corners
-     - 0.07 to 0.09 (ret2_retention_snm_C)
-     - 9.4
-     - -
-   * - leakage (standby)
-     - 2: ff and tt
-     - 2.2 at ff (r5_leakage_split_ff, the same schedule split by block)
-     - about 4.5
-     - 6
-   * - power
+     - before_retention_sf
+     - 1899
+     - 19211
+     - 3863 (560)
+     - 24.9
+   * - retention, sf, after
+     -
+     - ops8_ret_sf
+     - 1749
+     - 19287
+     - 3895 (578)
+     - 8.9
+   * - retention, tt, before and after
+     -
+     - ops_before_ret_tt, ops8_ret_tt
+     - 57, 1898
+     - 17839, 17976
+     - 3894, 3929
+     - 7.3, 8.1
+   * - standby, ff, before
+     - 2
+     - ops_before_leak_ff
+     - 811
+     - 2011
+     - 680 (0)
+     - 8.4
+   * - standby, ff, after
+     -
+     - ops_leak_ff
+     - 2152
+     - 2034
+     - 691 (0)
+     - 2.1
+   * - power, tt, before
      - 1
-     - not measured again
-     - under 11
-     - 11
-   * - window
-     - 1, four cores
-     - over 27 on one core (mdl_window_tt, stopped by its limit)
-     - about 20
-     - 20
-   * - model
-     - 1
-     - 10.1 (mdl_model_tt)
-     - about 10
-     - 4
-   * - offset, snm, reference, sequencer, sequencer_flow
-     - 40, 150, 5, 1, 1
-     - not measured again
-     - about 11
-     - 10
-   * - faults (five)
-     - one row each, at that row's corners
-     - bleed_gates_on_ret 2.6 in all (fault_gates)
-     - about 6
-     - 2.5
+     - ops_before_power_tt
+     - 62
+     - 20845
+     - 4014 (731)
+     - 8.7
+   * - power, tt, after
+     -
+     - ops_power_tt
+     - 2659
+     - 10548
+     - 2109 (365)
+     - 5.4
 
-What changed
-------------
+The power bench holds the checkerboard through its operating point and writes only the last word
+before its ten measured cycles, so its transient is 571 ns instead of 871 ns. The merged macro bench
+makes every read and write of the old macro and supply-step benches in 86 cycles against 71 and 17,
+so it saves one operating point, one netlist expansion and the supply-step bench's own writes, and
+adds the four back-to-back reads of the all-zeros word.
 
-The retention figures share one whole-macro run a corner, which takes most of the new cost. It
-waits 2 us twice, as the datasheet asks after RET falls, with steps of up to 5 ns while nothing
-switches, and it reads four times while waking and once for each written word. The standby bench
-now starts in SLEEP, so it needs no 1.5 us wait for VREF to rise and runs for 330 ns. The power bench
-writes its fill at the 20 ns cycle and keeps its ten measured cycles at 50 ns.
+CI totals
+---------
 
-A column bench that sets the cells through a bench-driven write port at a 3 ns slot took 0.61 of the
-old run's CPU at tt, and would have brought the column configuration to about 72 CPU minutes. Two of
-its mismatch samples at sf never found an operating point (doc/failures.rst), so the old bench stays.
+.. list-table::
+   :header-rows: 1
 
-What would reach the budget
----------------------------
+   * - Clean-clone CI
+     - Wall time of ``make test`` on 8 cores
+     - CPU minutes
+   * - commit 274a4d9 (before)
+     - 6473 s
+     - 522
 
-The clean-clone CI of commit bda4ea0 used 478 CPU minutes and took 5855 s on 8 cores, against about
-310 CPU minutes before. The total stays far over the 200 to 250 CPU minutes that a 2-core machine
-allows (signoff/pending, ci_time). The largest items are the column configuration and the five whole-macro corners, and
-neither can lose a corner, sample or pattern. What would close the gap, in order of size:
+What stays over the budget
+--------------------------
 
-- The column bench with the bench-driven write port, once its two hung samples find an operating
-  point (about 48 CPU minutes less). A .nodeset on the cells fixed one of the two.
-- One whole-macro run a corner for the macro, bounce and retention benches together, which would
-  share their writes and the operating point (about 30 CPU minutes less, estimated from the share
-  of the writes in each bench).
-- The retention bench's waits at a 10 ns step (about 5 CPU minutes less).
+The five whole-macro corners take about 136 CPU minutes and the 45 column runs about 130, against
+the 240 aimed at for the whole of CI, and neither can lose a corner, sample, read or row. The
+column bench's 16 writes through the control are two thirds of its time points, but the two
+attempts to set the cells through a bench-driven write port either hung at sf or read kinder than
+the column left idle (doc/failures.rst). What would close the gap is a column bench whose first read
+sees the same state of the floating tail and gate-stack nodes as after the writes, with an operating
+point that every mismatch sample finds, and a cheaper way to the whole-macro corners than 86 cycles
+of device evaluation. signoff/pending (ci_time) carries the figures.

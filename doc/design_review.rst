@@ -8,7 +8,9 @@ and R15 to R23 from a review of the landed macro, which read every netlist, the 
 measurement script, the sign-off configuration and the pending list, and the waveforms of the first
 two reads at ss and sf from a clean-clone CI run. R24 to R32 come from a review of the plan for the
 retention mode and the standby current, and R33 to R35 from a review of the model, its benches and
-a first use of the project on a fresh clone.
+a first use of the project on a fresh clone. R36 to R45 come from a review of the standby and
+retention landing, which read the change and ran the column bench with mismatch at fs, and from a
+fresh reading of the plan after it.
 "Macro bench" is ``bench/macro.sp`` under ``signoff run``, which prints the named figures at every
 corner.
 
@@ -117,9 +119,9 @@ corner.
      - VREF is decoupled through 5 pF of MIM to a plate node. A PMOS switch ties the plate to VDD
        while PRE_B is low, so VREF follows a step at once, and the plate floats on 9.5 pF to VSS
        while sensing, so VREF then holds against VSS like the floating RBL.
-     - ``bench/bounce.sp`` (rows supply_step_function and supply_step_margin of the project's own
-       configuration), with 180 mV steps 5 ns before CLK and inside the sense window at every
-       corner.
+     - The supply-step reads at the end of ``bench/macro.sp`` (``bench/bounce.sp`` until they were
+       merged into it), rows supply_step_function and supply_step_margin of the project's own
+       configuration, with 180 mV steps 5 ns before CLK and inside the sense window at every corner.
    * - R15
      - Access at ss was 5.46 ns against 6 ns before any wiring. A stored 0 takes RBL 80 mV below
        VREF about 0.2 ns after RWL rises, yet EQ fell 1.4 ns and LAT 2.0 ns after RWL, and LAT
@@ -178,7 +180,7 @@ corner.
      - minor
      - Steps now start 1.2, 1.8, 2.4 and 3.0 ns after CLK, which crosses the window from PRE_B to LAT
        at every corner (doc/timing.rst), in both directions, on the all-ones and all-zeros words.
-     - Rows supply_step_function and supply_step_margin (bounce bench).
+     - Rows supply_step_function and supply_step_margin (supply-step reads of the macro bench).
    * - R20
      - With ``.tran 1n`` the read's edges are taken in 100 to 130 ps steps, and LAT moves by up to
        40 ps between identical reads.
@@ -261,10 +263,12 @@ corner.
      - The benches already took about 310 CPU minutes, and whole-macro retention runs would add
        about 100.
      - serious, partly upheld
-     - All retention figures share one whole-macro run a corner, the standby run is 330 ns long, the
-       power bench writes its fill at the 20 ns cycle and the column bench sets its cells through a
-       bench-driven write port. The total is measured in CI and tabled in doc/cpu.rst; what stays
-       over the budget is in signoff/pending (ci_time).
+     - All retention figures share one whole-macro run a corner, the standby run is 330 ns long and
+       the power bench writes its fill at the 20 ns cycle. The column bench does not set its cells
+       through a bench-driven write port: two attempts were made, and the first hung at sf samples 4
+       and 6 while the second read kinder than the old bench (doc/failures.rst), so the column bench
+       still writes every word through the control. The total is measured in CI and tabled in
+       doc/cpu.rst; what stays over the budget is in signoff/pending (ci_time).
      - ``.ci/run`` prints the CPU minutes of ``make test``; doc/cpu.rst.
    * - R28
      - About eleven rising edges between CLK and Q come from PMOS that are off when idle, and only
@@ -323,3 +327,100 @@ corner.
      - The Makefile makes the virtual environment from requirements.txt and the layout as
        prerequisites, and ``.ci/run`` calls ``make test`` alone.
      - ``.ci/run`` on a fresh clone.
+   * - R36
+     - CI ran 6977 s of its 7200 s on 8 cores, and a clean clone used 522 CPU minutes: the column
+       configuration 178 in 45 runs, the whole-macro benches about 290, and operating points in gmin
+       stepping for up to 24 minutes at the cold corners.
+     - serious
+     - Partly fixed. The operating points were found to be cheap once ``.ic`` was gone (R42). The
+       macro and supply-step benches share one run a corner, and the standby, retention and power
+       benches hold their cells through the operating point instead of by ``.ic``. The configurations
+       run side by side in ``make test``. The column bench keeps its 16 writes through the control,
+       because a bench-driven write port read kinder (doc/failures.rst, "CI budget"). What stays over
+       60 minutes and 240 CPU minutes is in the pending list.
+     - ``make test`` prints ngspice's own count of iterations, time points and time for every run
+       (``tools/cpu_table.py``), and ``.ci/run`` the CPU minutes; doc/cpu.rst; signoff/pending,
+       ci_time.
+   * - R37
+     - The retention current read 2.4 nA at ss and 19.6 nA at tt in the whole-macro bench, below what
+       the retention block alone draws from VDD at the same VDDA (5.1 and 21.6 nA). Its 80 ns window
+       holds about 1 fC of leakage against tens of fC coupled by each pin edge, and the tt target of
+       20 nA passed on that figure.
+     - serious
+     - Not fixed yet. The figure is marked in the README and the pending list as below the block's own
+       draw, with both figures. Each supply branch is to be measured through its own source.
+     - signoff/pending, retention_current_trust.
+   * - R38
+     - RET draws more than SLEEP, about 22 nA against 1.1 nA at tt and 78 nA against 35 nA at ff,
+       because the bleed costs 5 to 55 nA while the array at VDD leaks 0.18 nA at ss and 9.1 nA at ff.
+     - serious
+     - Not fixed yet. The periphery's supply is to be gated in RET, with an always-on reset and no
+       bleed.
+     - signoff/pending, retention_above_sleep.
+   * - R39
+     - With the bleed off (the planted fault's circuit) the gmin difference was 148 to 160 mV at tt,
+       ss and sf and settling took over 100 us, while a bleed that swamps the default gmin costs more
+       than RET can save.
+     - serious
+     - Not fixed yet. Rows that hold the same property without the bleed come first: the level of the
+       256 cells and the block at gmin 1e-15 against 1e-18 from a settled run, entry settling, and the
+       supply current over the descent bounded by the settled current.
+     - signoff/pending, retention_bleed_rows.
+   * - R40
+     - RET stays high about 69 ns after each entry in the whole-macro bench, so VDDA falls only a few
+       mV, and only the .ic checkerboard sits at the retention level, for 180 ns. No written word is
+       shown held at the level.
+     - serious
+     - Not fixed yet. Words written through the write path are to be held through a settled descent
+       in the 256-cell bench, and read through the macro's read path after a wake from cells started
+       at the settled level.
+     - signoff/pending, retention_held_data.
+   * - R41
+     - With 20 fixed-seed samples at fs, the drawn column read a stored 1 as 0 in sample 4 with
+       133.8 mV of RBL - VREF at LAT. The offset bench's sigma at fs (15.2 mV) puts that margin at
+       8.8 sigma, and column_margin_mismatch would pass it, because a stored 1 steers the pair fully
+       and the pair gives the latch only 25 mV at fs and 37 mV at ff.
+     - serious
+     - Not fixed yet. The check is to be made at the latch: the pair's output at LAT for the
+       least-margin read of each state, in the macro's timing with the extracted loads, above six
+       sigma of the latch's trip point plus its mean, at every corner.
+     - signoff/pending, sense_fs_mismatch, which names the sample. The column bench with a
+       bench-driven write port read this sample right, so the old bench stays (doc/failures.rst).
+   * - R42
+     - Node sets are dropped once the first Newton pass fails, so .nodeset is no cure for the
+       operating points. Cells set by it have been left at their trip point, and the sf retention run
+       stepped gmin for 24 minutes with every cell held by .ic.
+     - serious
+     - What forces the stepping was found in single operating-point runs of the retention bench at
+       sf: plain Newton iteration from zero diverges there with or without held nodes, and ``.ic``
+       makes each of the 1899 iterations about 0.48 s instead of 16 ms, because ngspice clears each
+       held node's row by a search over all 27629 equations. The standby, retention and power benches
+       hold their cells (and VDDA, registers and output latches where needed) by 1 S behavioural
+       sources that let go 10 ps into the run, and count cells off their pattern at the first clock
+       edge. A start without any operating point broke the macro's reads and made the column bench
+       kinder, so neither uses it.
+     - Runs before_retention_sf and opx_ret_sf_op, opx_ret_sf_opv, opx_ret_sf_opgmin; rows
+       standby_start and retention_function (which counts the start check); the operating-point
+       iterations of every run in the table that ``make test`` prints.
+   * - R43
+     - In a merged whole-macro run the ideal tap follows VDD at LAT while VREF floats on its plate,
+       so a supply step inside the sense window reads as about 160 mV of droop.
+     - minor
+     - Stepped reads are kept out of the droop figure and out of the locked rows' figures. They print
+       their own error count and margin.
+     - ``tests/test_measure.py`` (a stepped read's droop and margin stay out of vref_droop_mv and
+       margin_mv, a wrong stepped read counts in step_errors only); rows vref_droop,
+       supply_step_function and supply_step_margin on the merged macro bench.
+   * - R44
+     - A write flop that powers up high in a gated periphery fires WDE and WRP about 4.4 ns before the
+       delay line resets it.
+     - minor
+     - Not fixed yet, since the periphery is not gated. An always-on reset of the access flops through
+       the wake is to come with the gating.
+     - signoff/pending, retention_wake_reset.
+   * - R45
+     - The suspect named for the pair's lost gain, eq_b rising through an hvt PMOS, is slowest at ss
+       and sf, yet the pair gives most there and least at fs and ff.
+     - minor
+     - No suspect is named. The cause of the drop at fs and ff is still to be found.
+     - signoff/pending, sense_gain_fs_ff.

@@ -245,3 +245,69 @@ pins' edges couple onto the supply through the gates' overlap capacitance counte
 retention current came out at -11 nA at tt, -30 nA at ss and +19 nA at fs (runs r9_retention), where
 the leakage is a few nA. The pins now repeat a four-cycle pattern, and both benches average over
 whole periods of it, starting and ending 1 ns after a clock edge.
+
+CI budget
+---------
+
+**.ic made every operating-point iteration thirty times dearer.** ngspice applies ``.ic`` by
+clearing the held node's row of the matrix, with a search over all 27629 equations of the whole
+macro for each of the 257 held nodes at every load. The retention bench at sf spent 915 s on 1899
+gmin-stepping iterations (run before_retention_sf), where the same stepping without ``.ic`` took 31 s
+(run opx_ret_sf_opgmin). The cold corners still need gmin stepping, because plain Newton iteration
+from zero diverges there with or without held nodes (runs opx_ret_sf_op, opx_ret_sf_opv). The
+standby, retention and power benches now hold the cells (and VDDA, and in retention the registers
+and output latches) through 1 S behavioural sources that let go 10 ps into the run.
+
+**Holds of 1 mS broke the start.** Gmin stepping starts at 1 mS on every node, so holds of that size
+did not hold: the standby bench's gmin stepping failed (runs ops3_leak_tt, ops3_leak_ff) and the
+retention bench stopped 3 fs into its transient with "Timestep too small" (run ops2_ret_tt). The
+holds are 1 S.
+
+**Output latches at their trip point after the operating point.** With only the cells held, ss and
+fs converged by plain Newton and left output latches balanced, which counted 64 held-cycle errors at
+ss and raised the retention current to 0.0192 uA at ss and 0.0684 uA at fs (runs ops7_ret_ss,
+ops7_ret_fs). The retention bench holds the registers and the output latches at rest as well. The
+standby bench could not: with those holds its operating point failed at tt by every method (runs
+ops4_leak_tt, ops5_leak_tt), so it holds its cells only, and its tt figure moved from 1.12 nA to
+1.01 nA with the registers' start state (runs ops_before_leak_tt, ops_leak_tt). At fs the retention
+bench's operating point now fails gmin and source stepping and is found by ngspice's transient
+fallback, in 142 s (run ops8_ret_fs).
+
+**Solver options move the figures.** Device bypass (``.option bypass=1``) cut 41 % of a short
+whole-macro run but moved the VREF droop by -12.8 %, the equaliser residual by +9.1 % and the
+write time by +3.8 % (runs cm_s2_plain_tt, cm_s2_bypass_tt), and moved the column bench's lone 1 by
+1.4 % (runs before_column_tt, bypass_column_tt). abstol=1e-10 with vntol=1e-5 saved 1.3 % of the
+iterations and moved the write time by +6.2 %, abstol=1e-9 with vntol=1e-4 saved 3.7 % and moved it
+by +5.9 % (runs lead_s2_tol_tt, lead_s2_tol2_tt). A larger iteration limit (itl4=40) changed nothing,
+so no time point is rejected for want of convergence (run lead_s2_itl_tt). None is used. A
+comparison on the short timing schedule misled at first: there the operating point decided the data
+of the twelve unwritten words, so bypass changed which cells flipped and doubled the write time
+(runs cm_s_base_tt, cm_s_bypass_tt). Comparison runs now write every word first.
+
+**A start without an operating point broke the macro's reads.** With ``uic`` and VREF and its plate
+set by ``.ic``, VBN was 0.64 V at 195 ns against 0.77 V settled and VREF about 40 mV above its tap,
+and every read of the short schedule was wrong (run cm_s_uic_ic_tt). The bias level depends on the
+corner and no earlier run may supply it, so the macro bench keeps its operating point.
+
+**The column bench's write port read kinder than the column left idle.** A column bench that fills
+its cells through a bench-driven write port in 2 ns slots and starts without an operating point
+(``uic``, VDD, VREF, its plate, VBN and VBC set) took 37 % of the old bench's iterations, and every
+mismatch sample ran to the end, sf samples 4 and 6 too. But its stored-1 margins came out up to
+15 mV higher at tt, 8 to 12 mV higher at ss and the least of 20 samples at ss 18 mV higher than the
+old bench's, and fs sample 4 read right (runs cpuc_before_C, cpuc_c_C, cpuc_mismatch,
+cpuc_mismatch_fs). Nodes that float between accesses start elsewhere: the tail foot at 0.38 V
+against 0.52 V, the control's gate stack nodes at 0.64 V against 0.92 V, and the decoder's stack
+nodes not pumped by a sweep of 16 addresses, so PRE_B and RWL0 rose about 40 ps later (runs
+cpuc_dump3_before, cpuc_dump3_new). With an operating point ahead of the port fill the figures moved
+the other way at ss and sf and fs sample 4 misread again, but sf sample 6 found no operating point
+by any method (runs cpuc_e_C, cpuc_e_sf6). A bench that reads kinder would ease the rows, so the old
+bench stays, with its 16 writes through the control.
+
+**Powered-up cell 0 held its 1 with its read port floating.** In the port bench the lone 1 read
+153.5 mV when cell 0 came up holding its 1, against 148.4 mV when word 0 was written 0 and then 1,
+because the read port's inner node floated at +0.07 V instead of about -0.19 V (runs cpuc_b_tt,
+cpuc_c_tt).
+
+**Out of memory while designing.** A profiled run of the old macro bench was killed by the kernel
+with seven or eight whole-macro and column runs up at once (run before_macro_tt, first attempt).
+Each whole-macro run holds about 3.55 GB, so a run is started only with that much free.

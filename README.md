@@ -36,7 +36,8 @@ screens read margin on every column in production test.
 
 Figures from single-bench runs of `signoff sim CONFIG BENCH --corner C --out build/runs/RUN`, run
 name in brackets (runs of 2026-12-26 on the design with the hvt devices and the retention mode, not
-committed, unless the row says otherwise). "Extracted" means the macro or column with the drawn
+committed, unless the row says otherwise; the macro bench's runs are of the bench that also carries the
+supply steps and VREF's worst pattern). "Extracted" means the macro or column with the drawn
 column's capacitance-only extracted netlist, which replaces its estimated wire loads; the rest of
 the macro stays on its schematic with estimated wire loads. `signoff/pending` lists every row not
 met and every part not built. The timing of a read, edge by edge, is in `doc/timing.rst`. Rows
@@ -45,23 +46,23 @@ of the last clean-clone CI are given below the table.
 
 | Row | Limit | View | tt | Worst corner | Met |
 |---|---|---|---|---|---|
-| function_typical, function (read errors) | 0 bits | extracted | 0 (r7_macro) | 0 at every corner (r7_macro) | yes |
-| read_access | at most 6 ns | extracted | 3.01 ns (r7_macro) | 4.96 ns at ss (r7_macro); timing bench 4.88 ns at ss against 4.70 ns before the hvt devices (hvt4_timing_ss, base_timing_ss) | yes |
-| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 146.3 mV (r7_macro) | 122.7 mV at ss (r7_macro) | yes |
-| write_time | at most 1.5 ns | extracted | 0.228 ns (r7_macro) | 0.371 ns at ss (r7_macro) | yes |
+| function_typical, function (read errors) | 0 bits | extracted | 0 (cm_final_macro_tt) | 0 at every corner (m15_macro_C) | yes |
+| read_access | at most 6 ns | extracted | 2.99 ns (cm_final_macro_tt) | 4.96 ns at ss (m15_macro_ss); timing bench 4.88 ns at ss against 4.70 ns before the hvt devices (hvt4_timing_ss, base_timing_ss) | yes |
+| sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 146.3 mV (cm_final_macro_tt) | 122.7 mV at ss (m15_macro_ss) | yes |
+| write_time | at most 1.5 ns | extracted | 0.228 ns (cm_final_macro_tt) | 0.371 ns at ss (m15_macro_ss) | yes |
 | column_sense_margin (column alone) | at least 80 mV | extracted | 133.3 mV (clean-clone CI of commit bda4ea0) | 124.9 mV at sf (same) | yes |
 | offset_sigma | at most 6 mV, tt | schematic | 5.65 mV, 40 samples (r8_offset) | - | yes |
 | hold_snm | at least 300 mV | schematic | 641 mV, least of 30 samples (r9_snm) | 490 mV at sf (r9_snm) | yes |
-| power | at most 250 uW, tt | extracted | 224.8 uW (r9_power) | - | yes |
-| vref_droop (project's row) | at most 10 mV | extracted | 7.8 mV (r7_macro) | 9.3 mV at ff (r7_macro) | yes |
-| equaliser_residual (project's row) | at most 30 mV | extracted | 9.0 mV (r7_macro) | 23.9 mV at sf (r7_macro) | yes |
-| supply_step_function, supply_step_margin (project's rows) | 0 bits, at least 80 mV | extracted | 0 bits, 93.7 mV (clean-clone CI of commit bda4ea0) | 0 bits at every corner; the least margin, 93.7 mV, is at tt, then 125.1 mV at ss (clean-clone CI of commit bda4ea0) | yes |
+| power | at most 250 uW, tt | extracted | 223.9 uW (ops_power_tt) | - | yes |
+| vref_droop (project's row), with four back-to-back all-zeros reads | at most 10 mV | extracted | 7.80 mV (cm_final_macro_tt) | 9.36 mV at ff, within its 11 mV quarter step; 8.55 mV at sf (m15_macro_C) | yes |
+| equaliser_residual (project's row) | at most 30 mV | extracted | 9.0 mV (cm_final_macro_tt) | 23.9 mV at sf (m15_macro_sf) | yes |
+| supply_step_function, supply_step_margin (project's rows), the supply-step reads of the macro bench | 0 bits, at least 80 mV | extracted | 0 bits, 104.2 mV (cm_final_macro_tt) | 0 bits at every corner; the least margin is at tt, then 150.6 mV at sf (m15_macro_C); the separate supply-step bench gave 93.7 mV at tt on other stored data (cm_b_old_tt) | yes |
 | column mismatch rows (project's rows, 20 samples at ss and sf) | 0 bits, at least 80 mV | extracted | - | 0 bits, least 104.9 mV at ss sample 14 (clean-clone CI of commit bda4ea0) | yes |
-| standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.0011 uA (r10_leakage) | 0.035 uA at ff (r10_leakage); 18.3 uA before, split by block in doc/standby.rst | yes |
-| retention_function (project's row) | 0 bits | extracted | 0 (clean-clone CI of commit bda4ea0) | 0 at every corner (clean-clone CI of commit bda4ea0) | yes |
-| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | 0.0196 uA (clean-clone CI of commit bda4ea0) | 0.078 uA at ff; 0.0024 uA at ss, 0.044 uA at fs (clean-clone CI of commit bda4ea0) | yes |
-| wake_ns (project's row) | at most 2000 ns | extracted | 470 ns, the first read (clean-clone CI of commit bda4ea0) | 470 ns at every corner (clean-clone CI of commit bda4ea0) | yes |
-| retention_entry_write (project's row) | WDE falls after WWL | extracted | 0.62 ns (clean-clone CI of commit bda4ea0) | least 0.40 ns at ff (clean-clone CI of commit bda4ea0) | yes |
+| standby_leakage (stretch), standby_typical (project's row) | at most 1 uA, ff and tt, SLEEP, CLK at 20 MHz | extracted | 0.0010 uA (ops_leak_tt) | 0.035 uA at ff (ops_leak_ff); 18.3 uA before, split by block in doc/standby.rst | yes |
+| retention_function (project's row), with the start check | 0 bits | extracted | 0 (ops8_ret_tt) | 0 at every corner (ops8_ret_C) | yes |
+| retention_current (project's row), retention_current_typical (stretch) | at most 0.3 uA at ff, target 20 nA at tt | extracted | 0.0196 uA (ops8_ret_tt), below the 21.55 nA that the retention block alone draws from VDD at the same VDDA (r37_retention_level) | 0.078 uA at ff; 0.0024 uA at ss against the block's own 5.12 nA, 0.062 uA at fs (ops8_ret_C, r37_retention_level) | met as printed, but the figure reads below the block's own draw and cannot be trusted (signoff/pending, retention_current_trust) |
+| wake_ns (project's row) | at most 2000 ns | extracted | 470 ns, the first read (ops8_ret_tt) | 470 ns at every corner (ops8_ret_C) | yes |
+| retention_entry_write (project's row) | WDE falls after WWL | extracted | 0.50 ns (ops8_ret_tt) | least 0.40 ns at ff (ops8_ret_ff) | yes |
 | retention_level, retention_level_gmin, retention_settle (project's rows) | at least 850 mV, at most 5 mV, at most 100 us | schematic, 256 cells | 1116 mV, 1.2 mV, 13.9 us (ret2_retention_level_tt) | 947 mV, 3.2 mV, 39.3 us at ss (ret2_retention_level_ss) | yes |
 | retention_snm (project's row) | at least 100 mV | schematic | 431 mV, least of 30 samples (ret2_snm) | 270 mV at sf; mean less 4.6 sigma 228 mV (ret2_snm) | yes |
 | offset_sigma_stretch (stretch) | at most 4 mV, tt | schematic | 5.65 mV (r8_offset) | - | no, pending |
@@ -111,8 +112,9 @@ Five details matter to a user of the macro:
 - VREF is decoupled to a plate that follows VDD while PRE_B is low and floats on a capacitor to VSS
   while sensing. VREF therefore tracks a supply step that arrives before a read, as the precharged
   RBL does. A step inside the sense window moves both VREF and a floating RBL through their
-  capacitance to the supply, by different amounts, so the bounce bench sweeps such steps across the
-  window and holds the margin through them (rows supply_step_function and supply_step_margin).
+  capacitance to the supply, by different amounts, so the macro bench ends with reads through such
+  steps swept across the window and holds the margin through them (rows supply_step_function and
+  supply_step_margin).
 - REF is not registered either. After a change of REF, or a fall of SLEEP or RET, wait 2 us before
   the next access. VREF settles on its 10 pF reference capacitor, slowest at code 7, whose tap has the
   highest source resistance: it comes within a quarter step of its tap 1.41 us after REF steps from
@@ -134,8 +136,8 @@ Run the checkerboard test of the whole macro at tt:
 
     make checkerboard
 
-Run the tests (the pytest suite, then `signoff run` on every configuration in `signoff/`, then the
-pending list):
+Run the tests (the pytest suite, then `signoff run` on both configurations in `signoff/` side by
+side, then the CPU table of every run and the pending list):
 
     make test
 
@@ -149,7 +151,7 @@ prints the CPU minutes that it used.
 |---|---|
 | spice/ | one subcircuit a file; `hinread.spice` is the top level, typed out by `tools/gen_top.py` |
 | bench/ | ngspice decks (the whole-macro decks are typed out by `tools/gen_benches.py`, the column bench by `tools/gen_column_bench.py`) and the model and window command benches |
-| tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro, retention and noise-margin measurements (`measure.py`, `snm.py`, `snm_tail.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`) |
+| tools/ | gm/ID, mismatch and delay tables (`gmid_tables.py`), the offset budget (`offset_budget.py`), the macro, retention and noise-margin measurements (`measure.py`, `snm.py`, `snm_tail.py`), the tail operating point at each corner (`tail_op.py`), the read plot (`plot_read.py`), the standby bench's start check (`standby_start.py`), the CPU table of every sign-off run (`cpu_table.py`) |
 | tables/ | tables written by `tools/gmid_tables.py` (`make tables`) |
 | layout/ | the gdstk script of the drawn column, its picture and the abutted-column extraction |
 | crossings/ | configurations for the passives crossings, outside CI |
