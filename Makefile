@@ -7,12 +7,13 @@ PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/hinread.toml
 # Benches with no row (read timing, settling in the macro, standby split) and the datasheet's variants
 EXTRA := datasheet/hinread_datasheet.toml
-# Runs started at once stay within 16 GB of the machine's 24. A whole-macro run holds about 3.55 GB
-# from its start (the kit's models are expanded for every device) and a column run about 1.42 GB, so
-# the two configurations run one after the other: eight column runs at once (11.4 GB), then four
-# runs of the macro configuration (14.2 GB when all four are whole-macro runs).
+# A whole-macro run holds about 3.55 GB from its start (the kit's models are expanded for every
+# device) and a column run about 1.42 GB. The two configurations run side by side, four runs of the
+# macro configuration and two column runs, which is 17.0 GB of the machine's 24 GB when all four
+# macro-configuration runs are whole-macro runs. One after the other within 16 GB (eight column runs,
+# then four) would take about 107 minutes on 8 cores, too near CI's 120.
 JOBS ?= 4
-COLUMN_JOBS ?= 8
+COLUMN_JOBS ?= 2
 
 .PHONY: test pytest signoff signoff-macro signoff-column cpu pending netlists tables checkerboard settle corners crossings timing
 
@@ -28,7 +29,7 @@ pytest: $(VENV)/bin/python
 
 signoff: layout
 	mkdir -p build
-	$(MAKE) --no-print-directory signoff-column signoff-macro
+	$(MAKE) -j 2 --no-print-directory signoff-column signoff-macro
 	@echo "== signoff/hinread_column.toml"; cat build/signoff_column.log
 	@echo "== signoff/hinread.toml"; cat build/signoff.log
 	grep -q '^SIGNOFF \(PASS\|OPEN\)' build/signoff_column.log
