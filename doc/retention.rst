@@ -49,9 +49,9 @@ The bleed is what costs current in retention. A long device is subthreshold at -
 pfet_01v8 of 0.42 by 8 um with its gate at VSS. It drew 5.0 nA at ss but 292 nA at ff (runs
 ret_final_retention_level_ss and ret_final_retention_level_ff, made with that cut). The twelve lvt
 devices in series act as one device 192 um long. It is near strong inversion at every corner, so the
-block's draw grows only from 5.1 nA at ss to 55 nA at ff. The stack has 81 um2 of gate. Going further
-toward a temperature-independent current does not fit. In single-device DC sweeps at 1 V (not kept
-in the project), a diode-connected nfet_01v8 of 0.42 by 16 um sits near its
+block's draw grows only from 5.1 nA at ss to 55 nA at ff. The stack has 81 um2 of gate. Going
+further toward a temperature-independent current does not fit. In single-device DC sweeps at 1 V
+(not kept in the project), a diode-connected nfet_01v8 of 0.42 by 16 um sits near its
 zero-temperature-coefficient point but already draws 0.5 to 0.7 uA. The kit's models stop at 20 um,
 and at ss and -20 C the nfet_01v8 model fails its own parameter check (negative Eta0) at 20 um.
 
@@ -153,8 +153,8 @@ gmin row costs, so retention would only pay with a bleed that stays at a few nA 
 Noise margin in retention
 -------------------------
 
-The noise-margin bench (``bench/retention_snm.sp``) has the retention block with one word of 16 cells
-on VDDA. It settles for 100 us after RET rises, takes VDDA as the level, and then sweeps the
+The noise-margin bench (``bench/retention_snm.sp``) has the retention block with one word of 16
+cells on VDDA. It settles for 100 us after RET rises, takes VDDA as the level, and then sweeps the
 butterfly of two open-loop half cells supplied at that level, with the wordline low and the write
 bitline at VDD. ``tools/snm.py`` reads the butterfly. Mismatch is drawn for the cells and for the
 block, so each sample has its own level. One word stands in for the array to keep the 150 runs
@@ -289,18 +289,18 @@ The whole-macro retention bench (``bench/retention.sp``, post ``tools/measure.py
 once a corner on the extracted column and carries every retention figure of the macro. It starts in
 RET with VDDA at the corner's level from the level bench and every cell's Q at the checkerboard at
 that same level. Both are held there through the operating point and let go 10 ps into the run (see
-the start of the bench below). It then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A and D changing in a four-cycle
-pattern of two writes, a read and an idle cycle. The supply current is averaged over one whole
-period of that pattern, from 1 ns after a clock edge to 1 ns after the edge four cycles later, so
-that the charge each pin edge couples onto the supply through the gates' overlap capacitance comes
-back inside the window. Such charge is tens of fC an edge, against a few fC a cycle of leakage, and
-a window of 4.4 cycles gave -11 nA at tt and +19 nA at fs (runs r9_retention, earlier window). After
-RET falls it waits 2 us with the clock stopped, reading a stored word every 480 ns, and reads again
-at 2.01 us. It writes four words, 0000, FFFF, 3C3C and C3C3, so every column holds both values,
-then writes A5A5 with RET rising 1 ns after that write's clock edge, holds three cycles, and waits
-2 us again. Every written word is read back, and a last read of FFFF has RET rising just after its
-LAT (1.6 ns after CLK at 1.98 V, 2.5 ns at 1.8 V and 3.7 ns at 1.62 V), followed by three held
-cycles in which Q must keep FFFF.
+the start of the bench below). It then holds RET for nine cycles with CLK at 20 MHz and EN, WE, A
+and D changing in a four-cycle pattern of two writes, a read and an idle cycle. The supply current
+is averaged over one whole period of that pattern, from 1 ns after a clock edge to 1 ns after the
+edge four cycles later, so that the charge each pin edge couples onto the supply through the gates'
+overlap capacitance comes back inside the window. Such charge is tens of fC an edge, against a few
+fC a cycle of leakage, and a window of 4.4 cycles gave -11 nA at tt and +19 nA at fs (runs
+r9_retention, earlier window). After RET falls it waits 2 us with the clock stopped, reading a
+stored word every 480 ns, and reads again at 2.01 us. It writes four words, 0000, FFFF, 3C3C and
+C3C3, so every column holds both values, then writes A5A5 with RET rising 1 ns after that write's
+clock edge, holds three cycles, and waits 2 us again. Every written word is read back, and a last
+read of FFFF has RET rising just after its LAT (1.6 ns after CLK at 1.98 V, 2.5 ns at 1.8 V and 3.7
+ns at 1.62 V), followed by three held cycles in which Q must keep FFFF.
 
 Errors count every cell that is off the checkerboard at the first clock edge, every wrong bit of a
 read after a wait, every wordline that rises in a held cycle and every Q bit that leaves the last
@@ -312,9 +312,9 @@ Start of the bench
 ------------------
 
 In RET the operating point of the whole macro needs gmin stepping at tt and at sf, about 900 and
-1900 Newton iterations (runs ops_ret_tt and ops_ret_sf). Plain Newton iteration from zero diverges: at sf
-after its 100 iterations 1707 nodes had not converged and some control nodes stood at 1e16 V (run
-opx_ret_sf_op, an ``op`` with gmin stepping, source stepping and the transient operating point
+1900 Newton iterations (runs ops_ret_tt and ops_ret_sf). Plain Newton iteration from zero diverges:
+at sf after its 100 iterations 1707 nodes had not converged and some control nodes stood at 1e16 V
+(run opx_ret_sf_op, an ``op`` with gmin stepping, source stepping and the transient operating point
 turned off, so that ngspice lists the nodes that failed). Holding the cells and VDDA by sources
 instead changed nothing (run opx_ret_sf_opv), so the held nodes are not what sends Newton astray.
 

@@ -87,20 +87,21 @@ The standby bench
 ``bench/leakage.sp`` starts with SLEEP high, so its operating point already has the reference and
 the bias off and needs no wait for VREF to rise. Every cell's Q is held at the checkerboard at the
 array's own supply through the operating point and let go 10 ps into the run, which back-drives
-nothing because the header holds VDDA at VDD in SLEEP. The registers and output latches keep what the
-operating point gives them, which depends on its algorithm. At tt that moved the standby current
-by 10 % (doc/retention.rst). The holds are behavioural sources rather than
-.ic, which costs ngspice a search over every equation of the macro for each held node at every Newton
-iteration (doc/retention.rst). The post script ``tools/standby_start.py`` reads every cell at the
-first clock edge, prints the count that are off the checkerboard as ``start_errors``, and fails the
-bench if there is any, so a run that starts wrong gives no standby figure. CLK runs at 20 MHz and EN, WE, A and D change in a four-cycle pattern of two writes, a read and an
-idle cycle, none of which may reach the array. The current is averaged over three whole periods of
-that pattern, from 1 ns after a clock edge to 1 ns after the edge twelve cycles later, with every pin
-at the same level at both ends. A pin's edge couples tens of fC onto the supply through the gates'
-overlap capacitance, so a window that ends with the pins elsewhere than where it started reads that
-charge as current. The macro draws 0.0347 uA at ff and 0.0010 uA at tt (runs ops_leak_ff and
-ops_leak_tt). With the cells set by .ic it drew 0.0011 uA at tt, with the A and D registers that
-plain Newton iteration had left high (run ops_before_leak_tt).
+nothing because the header holds VDDA at VDD in SLEEP. The registers and output latches keep what
+the operating point gives them, which depends on its algorithm. At tt that moved the standby current
+by 10 % (doc/retention.rst). The holds are behavioural sources rather than .ic, which costs ngspice
+a search over every equation of the macro for each held node at every Newton iteration
+(doc/retention.rst). The post script ``tools/standby_start.py`` reads every cell at the first clock
+edge, prints the count that are off the checkerboard as ``start_errors``, and fails the bench if
+there is any, so a run that starts wrong gives no standby figure. CLK runs at 20 MHz and EN, WE, A
+and D change in a four-cycle pattern of two writes, a read and an idle cycle, none of which may
+reach the array. The current is averaged over three whole periods of that pattern, from 1 ns after a
+clock edge to 1 ns after the edge twelve cycles later, with every pin at the same level at both
+ends. A pin's edge couples tens of fC onto the supply through the gates' overlap capacitance, so a
+window that ends with the pins elsewhere than where it started reads that charge as current. The
+macro draws 0.0347 uA at ff and 0.0010 uA at tt (runs ops_leak_ff and ops_leak_tt). With the cells
+set by .ic it drew 0.0011 uA at tt, with the A and D registers that plain Newton iteration had left
+high (run ops_before_leak_tt).
 
 Retention mode
 --------------

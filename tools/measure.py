@@ -265,8 +265,9 @@ def retention_figures(signals, schedule, marks):
     Every cell off its stored word at the first clock edge counts an error. Reads after each wait
     are judged like the macro's. A held cycle counts an error for any wordline that rises in it and
     for any Q that does not hold the last read's data; before the first read, Q must keep the level
-    it has at the end of the first cycle, since the output latches start from the operating point. Wake reads are not judged: the first of them from which every later read is right
-    sets the wake time, counted from the fall of RET."""
+    it has at the end of the first cycle, since the output latches start from the operating point.
+    Wake reads are not judged: the first of them from which every later read is right sets the wake
+    time, counted from the fall of RET."""
     time = vector(signals, "time")
     supply = vector(signals, "vdd")
     clock = vector(signals, "clk")
