@@ -438,8 +438,8 @@ all-zeros word (Design review, R17).
 The worst read pattern for VREF is the all-zeros word read back to back, when all 16 pairs draw on
 it at once. The macro bench reads that word four times in a row, and the droop does not build up:
 in runs of 32 such reads VREF fell furthest at the second read at tt (7.80 mV) and at the first at ss
-(6.40 mV), then rose by 1.3 and 2.2 mV over the rest, because the plate returns to VDD while PRE_B
-is low in every cycle (runs cm_m_plain_tt, cm_m_plain_ss). With four such reads the droop stays
+(6.40 mV), then rose by 1.3 and 2.2 mV over the rest (runs cm_m_plain_tt, cm_m_plain_ss); why it
+levels off so soon was not looked into. With four such reads the droop stays
 within a quarter of a ladder step at every corner's own supply: 7.80 mV at tt (10 mV), 6.40 mV at
 ss, 8.55 mV at sf and 6.03 mV at fs (9 mV at 1.62 V) and 9.36 mV at ff (11 mV at 1.98 V) (runs
 cm_final_macro_tt, m15_macro_C). At ff that is still above the 9 mV of a quarter step at the lowest
