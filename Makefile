@@ -36,12 +36,14 @@ signoff: layout
 	grep -q '^SIGNOFF \(PASS\|OPEN\)' build/signoff.log
 	! grep -q '^hinread:spec:function_typical' signoff/pending
 
-# Each writes its log and leaves the verdict to the target above, so both logs are printed.
+# Each writes its log and leaves the verdict to the target above, so both logs are printed. The two
+# run under make -j 2, whose flags and job server must not reach the tools that signoff starts.
+SIGNOFF_ENV := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 signoff-macro:
-	signoff run $(CONFIG) -j $(JOBS) > build/signoff.log 2>&1 || true
+	$(SIGNOFF_ENV) signoff run $(CONFIG) -j $(JOBS) > build/signoff.log 2>&1 || true
 
 signoff-column:
-	signoff run signoff/hinread_column.toml -j $(COLUMN_JOBS) > build/signoff_column.log 2>&1 || true
+	$(SIGNOFF_ENV) signoff run signoff/hinread_column.toml -j $(COLUMN_JOBS) > build/signoff_column.log 2>&1 || true
 
 # ngspice's own count of iterations, time points and time for every run that sign-off made. A report,
 # not a gate, so a table that cannot be made is said and the test goes on.

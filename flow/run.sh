@@ -30,6 +30,10 @@ log="$work/flow.log"
 start=$(date +%s)
 echo "flow: ORFS $FLOW_HOME, sky130hd, work folder $work"
 
+# The stock flow's stages break under a caller's parallel make (a missing floorplan SDC when run
+# below make -j 2), so its make takes none of the caller's flags or job server
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # make runs from the work folder, so nothing is written under FLOW_HOME
 if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" \
         FLOW_HOME="$FLOW_HOME" \
