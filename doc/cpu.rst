@@ -155,7 +155,7 @@ CI totals
    * - Clean-clone CI
      - Wall time of ``make test`` on 8 cores
      - CPU minutes
-   * - commit 274a4d9 (before)
+   * - commit 274a4d9, before (the clean clone of the review of the standby and retention landing)
      - 6473 s
      - 522
 
