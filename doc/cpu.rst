@@ -158,6 +158,15 @@ CI totals
    * - commit 274a4d9, before (the clean clone of the review of the standby and retention landing)
      - 6473 s
      - 522
+   * - commit e30b5ef, after (clean clone, empty HOME, shared/ beside it)
+     - 3628 s
+     - 357.8
+
+In that run ngspice's own table gave the column bench 117.2 minutes over its 45 runs (longest 3.9),
+the macro bench 135.0 over five (longest 28.3), the retention bench 43.2, the retention noise margin
+6.5, the offset bench 6.4 (with its fault's 40 runs), power 6.1, the retention level 3.8 and the
+standby bench 3.6; the rest of the 357.8 minutes went to the model, window, reference, sequencer and
+flow commands, DRC, LVS and extraction, which print no rusage block.
 
 What stays over the budget
 --------------------------
