@@ -10,7 +10,7 @@ two reads at ss and sf from a clean-clone CI run. R24 to R32 come from a review 
 retention mode and the standby current, and R33 to R35 from a review of the model, its benches and
 a first use of the project on a fresh clone. R36 to R45 come from a review of the standby and
 retention landing, which read the change and ran the column bench with mismatch at fs, and from a
-fresh reading of the plan after it.
+fresh reading of the plan after it. R46 comes from whole-macro runs from power-up.
 "Macro bench" is ``bench/macro.sp`` under ``signoff run``, which prints the named figures at every
 corner.
 
@@ -424,3 +424,9 @@ corner.
      - minor
      - No suspect is named. The cause of the drop at fs and ff is still to be found.
      - signoff/pending, sense_gain_fs_ff.
+   * - R46
+     - A first access 30 ns after a 20 ns power-up ramp read every bit inverted, because VBN had not
+       settled.
+     - serious
+     - The README and the datasheet give a 2 us wait after power-up, with EN low.
+     - No bench ramps VDD.

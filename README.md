@@ -46,7 +46,7 @@ of the last clean-clone CI are given below the table.
 
 | Row | Limit | View | tt | Worst corner | Met |
 |---|---|---|---|---|---|
-| function_typical, function (read errors) | 0 bits | extracted | 0 (cm_final_macro_tt) | 0 at every corner (m15_macro_C) | yes |
+| function_typical, function (read errors) | 0 bits | extracted | 0 (cm_final_macro_tt) | 0 at every corner without mismatch (m15_macro_C); with mismatch the drawn column misreads a stored 1 at fs and ff (signoff/pending, sense_fs_mismatch) | yes without mismatch; no with mismatch at fs and ff |
 | read_access | at most 6 ns | extracted | 2.99 ns (cm_final_macro_tt) | 4.96 ns at ss (m15_macro_ss); timing bench 4.88 ns at ss against 4.70 ns before the hvt devices (hvt4_timing_ss, base_timing_ss) | yes |
 | sense_margin (RBL - VREF at LAT, both states) | at least 80 mV | extracted | 146.3 mV (cm_final_macro_tt) | 122.7 mV at ss (m15_macro_ss) | yes |
 | write_time | at most 1.5 ns | extracted | 0.228 ns (cm_final_macro_tt) | 0.371 ns at ss (m15_macro_ss) | yes |
@@ -97,7 +97,7 @@ pair integrates RBL - VREF onto its output. LAT fires the StrongARM latch and th
 latch passes the decision to Q, where it stays until the next read. A write lowers WBL or WBLB
 through the write drivers (WDE) before the addressed WWL rises, and WWL falls before WDE does.
 
-Five details matter to a user of the macro:
+Six details matter to a user of the macro:
 
 - TAIL switches a foot device under each tail source; the tail's source and cascode gates stay on
   the bias lines VBN and VBC, so a read does not charge and dump 16 gates from either line.
@@ -119,6 +119,9 @@ Five details matter to a user of the macro:
   the next access. VREF settles on its 10 pF reference capacitor, slowest at code 7, whose tap has the
   highest source resistance: it comes within a quarter step of its tap 1.41 us after REF steps from
   code 0 to 7 and 1.44 us after SLEEP falls at ss (reference bench, run ref_reference).
+- After power-up, hold EN low and wait 2 us after VDD reaches its range before the first access.
+  VBN and VREF charge from 0 V after VDD rises, and until VBN has settled the tails carry too little
+  current for the sense amplifiers to read right.
 
 ![One read at tt](doc/read_tt.png)
 
