@@ -10,7 +10,8 @@ two reads at ss and sf from a clean-clone CI run. R24 to R32 come from a review 
 retention mode and the standby current, and R33 to R35 from a review of the model, its benches and
 a first use of the project on a fresh clone. R36 to R45 come from a review of the standby and
 retention landing, which read the change and ran the column bench with mismatch at fs, and from a
-fresh reading of the plan after it. R46 comes from whole-macro runs from power-up.
+fresh reading of the plan after it. R46 comes from whole-macro runs from power-up, which no committed
+bench makes.
 "Macro bench" is ``bench/macro.sp`` under ``signoff run``, which prints the named figures at every
 corner.
 
